@@ -1,0 +1,56 @@
+# kazrc build: netlists, the compiled calibration logic, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+PYTHON ?= python3
+
+CELLS := $(notdir $(wildcard cells/*))
+SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
+LVS_NETLISTS := $(foreach c,$(CELLS),build/lvs/$(c).spice)
+
+.PHONY: all netlists logic stimulus test signoff main clean
+
+all: netlists logic stimulus
+
+netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
+
+# xschem exits 1 without a user folder, and many runs in one second fail unless undo stays in memory
+build/sim/%.spice: cells/%/*.sch
+	@mkdir -p build/sim $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/sim -N $*.spice cells/$*/$*.sch
+	@grep -q '^\.subckt $* ' $@
+
+build/lvs/%.spice: cells/%/*.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1' -o build/lvs -N $*.spice cells/$*/$*.sch
+	@grep -q '^\.subckt $* ' $@
+
+# CALIBRATION LOGIC
+logic: build/calsar.vvp
+
+build/calsar.vvp: rtl/calsar.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# BENCH STIMULUS
+# Seeded clocks with 5 ps rms jitter; the seed names the record.
+stimulus: build/stim/clock_cal.spice build/stim/clock_tran.spice
+
+build/stim/clock_cal.spice: kazrc/stimulus.py
+	@mkdir -p build/stim
+	$(PYTHON) -m kazrc.stimulus $@ --cycles 260 --jitter-ps 5 --seed 1001
+
+build/stim/clock_tran.spice: kazrc/stimulus.py
+	@mkdir -p build/stim
+	$(PYTHON) -m kazrc.stimulus $@ --cycles 1200 --jitter-ps 5 --seed 2002
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/kazrc.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,168 @@
+"""RC time constant of a passive R driving a C to ground, from ngspice output."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+MAX_FIT_ERROR = 0.02  # rms misfit of the single-pole model, relative
+
+
+def read_wrdata(source):
+    """Numbers of an ngspice wrdata file (a path or its text), one row a point.
+
+    A single header line of vector names (set wr_vecnames) is skipped.
+    """
+    if source is None:
+        raise ValueError("no wrdata input given")
+    if isinstance(source, Path) or (isinstance(source, str) and "\n" not in source
+                                    and Path(source).exists()):
+        text = Path(source).read_text()
+    elif isinstance(source, str) and "\n" in source:
+        text = source
+    else:
+        raise FileNotFoundError(f"wrdata file {source!r} not found")
+
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if lines and not _numeric(lines[0]):
+        lines = lines[1:]
+    if not lines:
+        raise ValueError("wrdata input holds no data")
+    width = len(lines[0])
+    rows = []
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != width or not _numeric(fields):
+            raise ValueError(f"wrdata row {number} is garbled: {' '.join(fields)!r}")
+        rows.append([float(f) for f in fields])
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError("wrdata input holds NaN or infinite values")
+    return data
+
+
+def _numeric(fields):
+    try:
+        [float(f) for f in fields]
+    except ValueError:
+        return False
+    return True
+
+
+def ac_vector(data, index=0):
+    """Frequency and complex voltage of one vector of an AC wrdata table.
+
+    Handles the scale once (wr_singlescale: f, re, im, re, im, ...) or
+    repeated (f, re, im, f, re, im, ...).
+    """
+    columns = data.shape[1]
+    if columns % 3 == 0 and columns > 3:
+        start = 3 * index
+        frequency = data[:, start]
+        value = data[:, start + 1] + 1j * data[:, start + 2]
+    elif columns >= 3 and (columns - 1) % 2 == 0:
+        if 2 + 2 * index >= columns:
+            raise ValueError(f"no vector {index} in {columns} columns")
+        frequency = data[:, 0]
+        value = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    else:
+        raise ValueError(f"{columns} columns do not form an AC table")
+    return frequency, value
+
+
+@dataclass(frozen=True)
+class PoleFit:
+    tau: float  # s
+    gain: float  # low-frequency gain
+    misfit: float  # rms relative error of the fitted response
+
+
+def fit_ac(frequency, voltage, drive=1.0):
+    """Single-pole fit v = drive * g / (1 + j*w*tau) over an AC sweep.
+
+    1/v is linear in w, so g and tau follow from a least-squares line.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    voltage = np.asarray(voltage, dtype=complex) / drive
+    if frequency.ndim != 1 or frequency.shape != voltage.shape:
+        raise ValueError("frequency and voltage must be vectors of one length")
+    if frequency.size < 3:
+        raise ValueError("an AC fit needs at least three points")
+    if np.any(frequency <= 0.0) or np.any(np.diff(frequency) <= 0.0):
+        raise ValueError("frequencies must be positive and rising")
+    if np.any(voltage == 0.0) or not np.all(np.isfinite(voltage)):
+        raise ValueError("voltage holds zero or non-finite points")
+
+    omega = 2.0 * np.pi * frequency
+    inverse = 1.0 / voltage
+    inverse_gain = float(np.mean(inverse.real))
+    slope = float(np.sum(omega * inverse.imag) / np.sum(omega**2))
+    if inverse_gain <= 0.0:
+        raise ValueError("low-frequency gain is not positive; check the drive sign")
+    tau = slope / inverse_gain
+    if tau <= 0.0:
+        raise ValueError(f"fitted time constant {tau:.3g} s is not positive; "
+                         "the phase has the wrong sign for an RC low-pass")
+
+    model = (1.0 / inverse_gain) / (1.0 + 1j * omega * tau)
+    misfit = float(np.sqrt(np.mean(np.abs(voltage / model - 1.0)**2)))
+    if misfit > MAX_FIT_ERROR:
+        raise ValueError(f"response is not a single pole (misfit {misfit:.3g})")
+    return PoleFit(tau, 1.0 / inverse_gain, misfit)
+
+
+def tau_from_ac_file(source, index=0, drive=1.0):
+    frequency, value = ac_vector(read_wrdata(source), index)
+    return fit_ac(frequency, value, drive).tau
+
+
+def fit_step(time, voltage, start=None, final=None, low=0.1, high=0.9):
+    """Time constant of a charging node from the 10% to 90% part of its rise.
+
+    ln((final - v)/(final - start)) falls as -t/tau there.  start defaults to
+    the first sample and final to the last, which must have settled.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or time.size < 8:
+        raise ValueError("time and voltage must be vectors of one length, eight points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise ValueError("step record holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0.0):
+        raise ValueError("time must rise")
+    start = voltage[0] if start is None else start
+    final = voltage[-1] if final is None else final
+    span = final - start
+    if span <= 0.0:
+        raise ValueError("the node does not charge upward; check the sign")
+
+    fraction = (voltage - start) / span
+    chosen = (fraction >= low) & (fraction <= high)
+    if np.count_nonzero(chosen) < 4:
+        raise ValueError("too few points between 10% and 90% of the step")
+    if np.any(np.diff(voltage[chosen]) < 0.0):
+        raise ValueError("the charging curve is not monotonic")
+    slope, _ = np.polyfit(time[chosen], np.log(1.0 - fraction[chosen]), 1)
+    if slope >= 0.0:
+        raise ValueError("no decaying exponential found")
+    return -1.0 / slope
+
+
+# CODE STEPS
+
+@dataclass(frozen=True)
+class StepCheck:
+    rising: bool
+    worst_step: int  # index i of the smallest step from code i to i+1
+    smallest_step: float
+
+
+def check_rising(products):
+    """Whether the products rise at every code step, and the smallest step."""
+    values = np.asarray(products, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("need a list of at least two products")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("products hold NaN or infinite values")
+    steps = np.diff(values)
+    worst = int(np.argmin(steps))
+    return StepCheck(bool(np.all(steps > 0.0)), worst, float(steps[worst]))

@@ -1,0 +1,18 @@
+* caldet: replica RC, its capacitor bank and the detector comparator
+
+.subckt caldet clk arm read vrefp vcm code0 code1 code2 code3 det detb vdd vss
+
+* REPLICA
+xrep clk arm read vrefp node detclk vdd vss replica
+
+* C_REP BANK
+* The fixed part is C0 less the node's own parasitics (detector gate, switch junctions,
+* resistor body), set so that the read trips half a code step above the nominal RC.
+xc0 node vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1
+xbank node vss code0 code1 code2 code3 vss capbank
+
+* DETECTOR
+* Both reference inputs sit on the midpoint, so the pair compares node against vcm alone.
+xdet detclk node vcm vcm vcm det detb vdd vss strongarm_det
+
+.ends caldet

@@ -1,0 +1,77 @@
+import numpy as np
+import pytest
+
+from kazrc import jitter, loop
+
+
+@pytest.fixture(scope="module")
+def ntf():
+    return loop.ntf_from_coefficients(loop.synthesise())
+
+
+def test_psi_eigen_matches_direct_sum(ntf):
+    eigen, direct = jitter.psi_eigen(ntf), jitter.psi_direct(ntf)
+    assert abs(eigen - direct) / direct < 1e-3
+    assert eigen == pytest.approx(3.99, abs=0.05)
+
+
+def test_psi_of_a_known_ntf():
+    # NTF = 1 - z^-1 has g = [1, -2, 1], so psi = 3
+    ntf = loop.NoiseTransfer(np.array([[0.0]]), np.array([1.0]), np.array([-1.0]))
+    assert jitter.psi_direct(ntf) == pytest.approx(3.0)
+    first_order = loop.NoiseTransfer(np.array([[0.5]]), np.array([1.0]), np.array([-0.5]))
+    assert jitter.psi_eigen(first_order) == pytest.approx(jitter.psi_direct(first_order), rel=1e-9)
+
+
+def test_psi_of_second_order_fir():
+    # NTF = (1 - z^-1)^2: g = [1, -3, 3, -1], psi = 10
+    f0 = np.array([[0.0, 0.0], [1.0, 0.0]])
+    ntf = loop.NoiseTransfer(f0, np.array([1.0, 0.0]), np.array([-2.0, 1.0]))
+    assert jitter.psi_direct(ntf) == pytest.approx(10.0)
+
+
+def test_unstable_ntf_raises():
+    ntf = loop.NoiseTransfer(np.array([[1.2]]), np.array([1.0]), np.array([0.1]))
+    with pytest.raises(ValueError):
+        jitter.psi_eigen(ntf)
+    with pytest.raises(ValueError):
+        jitter.psi_direct(ntf)
+
+
+def test_terms_by_hand():
+    psi = 5.6
+    assert jitter.signal_term(1.0, 1.0e6, 80e6) == pytest.approx((2 * np.pi * 1e6)**2 / 80e6)
+    assert jitter.loop_term(psi, 80e6, 8, 2.0) == pytest.approx(4.0 * 80e6 * psi / (3 * 49))
+    assert jitter.loop_term(psi, levels=2) / jitter.loop_term(psi, levels=8) == pytest.approx(49.0)
+
+
+def test_snr_uses_half_a_squared():
+    psi, sigma = 5.6, 20e-12
+    noise = jitter.jitter_noise(sigma, psi)
+    snr = jitter.jitter_snr_db(sigma, psi)
+    assert snr == pytest.approx(10 * np.log10(jitter.AMPLITUDE**2 / 2 / noise))
+    assert jitter.jitter_snr_db(2 * sigma, psi) == pytest.approx(snr - 6.0206, abs=1e-3)
+
+
+def test_snr_at_the_three_jitters(ntf):
+    psi = jitter.psi_eigen(ntf)
+    snr = [jitter.jitter_snr_db(s, psi) for s in jitter.SIGMAS]
+    assert snr == pytest.approx([87.19, 75.15, 55.15], abs=0.05)
+
+
+def test_loop_term_dominates_at_80mhz(ntf):
+    psi = jitter.psi_eigen(ntf)
+    ratio = jitter.loop_term(psi) / jitter.signal_term()
+    assert 9.0 < ratio < 11.0
+
+
+def test_other_noise_adds():
+    psi = 5.6
+    bare = jitter.jitter_snr_db(50e-12, psi)
+    noise = jitter.jitter_noise(50e-12, psi)
+    assert jitter.jitter_snr_db(50e-12, psi, other_noise=noise) == pytest.approx(bare - 3.0103, abs=1e-3)
+
+
+def test_negative_jitter_raises():
+    with pytest.raises(ValueError):
+        jitter.jitter_noise(-1e-12, 5.6)

@@ -1,0 +1,108 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kazrc import rcmeas
+
+CASES = Path(__file__).parent / "cases"
+TAU = 10e3 * 2.45e-12
+
+
+def pole(frequency, tau, gain=1.0):
+    return gain / (1.0 + 2j * np.pi * frequency * tau)
+
+
+def test_ngspice_ac_file_gives_rc():
+    # written by tests/cases/rc_ac.sp (10 kOhm into 2.45 pF)
+    assert rcmeas.tau_from_ac_file(CASES / "rc_ac_10k_2p45.txt") == pytest.approx(TAU, rel=1e-3)
+    assert rcmeas.tau_from_ac_file(CASES / "rc_ac_plain.txt") == pytest.approx(TAU, rel=1e-3)
+
+
+def test_second_vector_of_single_scale_file_is_the_drive():
+    data = rcmeas.read_wrdata(CASES / "rc_ac_10k_2p45.txt")
+    frequency, drive = rcmeas.ac_vector(data, 1)
+    assert np.allclose(drive, 1.0)
+
+
+def test_fit_of_known_rc_and_twice_it():
+    frequency = np.geomspace(1e5, 1e9, 30)
+    fit = rcmeas.fit_ac(frequency, pole(frequency, TAU))
+    assert fit.tau == pytest.approx(TAU, rel=1e-6)
+    assert fit.gain == pytest.approx(1.0)
+    assert rcmeas.fit_ac(frequency, pole(frequency, 2 * TAU)).tau == pytest.approx(2 * TAU, rel=1e-6)
+    assert rcmeas.fit_ac(frequency, pole(frequency, TAU, 2.0), drive=2.0).tau == pytest.approx(TAU)
+
+
+def test_swapped_phase_sign_raises():
+    frequency = np.geomspace(1e5, 1e9, 30)
+    with pytest.raises(ValueError):
+        rcmeas.fit_ac(frequency, np.conj(pole(frequency, TAU)))
+    with pytest.raises(ValueError):
+        rcmeas.fit_ac(frequency, -pole(frequency, TAU))
+
+
+def test_two_pole_response_raises():
+    frequency = np.geomspace(1e5, 1e9, 30)
+    with pytest.raises(ValueError):
+        rcmeas.fit_ac(frequency, pole(frequency, TAU) * pole(frequency, TAU / 2))
+
+
+def test_step_response():
+    time = np.linspace(0.0, 20 * TAU, 2001)
+    voltage = 0.2 + 1.0 * (1.0 - np.exp(-time / TAU))
+    assert rcmeas.fit_step(time, voltage) == pytest.approx(TAU, rel=1e-3)
+    assert rcmeas.fit_step(time, 0.2 + (1.0 - np.exp(-time / (2 * TAU))),
+                           final=1.2) == pytest.approx(2 * TAU, rel=1e-3)
+    with pytest.raises(ValueError):
+        rcmeas.fit_step(time, -voltage)
+
+
+def test_step_file_from_ngspice():
+    data = rcmeas.read_wrdata(CASES / "rc_tran.txt")
+    # the pulse rises at 10 ns
+    time, voltage = data[:, 0], data[:, 1]
+    late = time >= 10.01e-9
+    assert rcmeas.fit_step(time[late] - 10e-9, voltage[late], start=0.0,
+                           final=1.0) == pytest.approx(TAU, rel=0.01)
+
+
+@pytest.mark.parametrize("text", ["", "frequency v(out)\n",
+                                  " 1e5 1.0 -0.01\n 2e5 1.0\n 3e5 0.9 -0.1\n",
+                                  " 1e5 1.0 -0.01\n 2e5 abc -0.02\n 3e5 0.9 -0.1\n",
+                                  " 1e5 1.0 nan\n 2e5 1.0 -0.02\n 3e5 0.9 -0.1\n"])
+def test_garbled_wrdata_raises(text):
+    with pytest.raises(ValueError):
+        rcmeas.read_wrdata(text + "\n")
+
+
+def test_missing_wrdata_raises(tmp_path):
+    with pytest.raises((FileNotFoundError, ValueError)):
+        rcmeas.read_wrdata(tmp_path / "absent.txt")
+    with pytest.raises(ValueError):
+        rcmeas.read_wrdata(None)
+
+
+def test_rising_products_both_orders():
+    rising = [1.00, 1.05, 1.07, 1.15]
+    check = rcmeas.check_rising(rising)
+    assert check.rising and check.worst_step == 1
+    assert check.smallest_step == pytest.approx(0.02)
+
+    falling = rising[::-1]
+    check = rcmeas.check_rising(falling)
+    assert not check.rising and check.worst_step == 0
+    assert check.smallest_step == pytest.approx(-0.08)
+
+
+def test_single_dip_is_found():
+    check = rcmeas.check_rising([1.0, 1.1, 1.3, 1.25, 1.4])
+    assert not check.rising and check.worst_step == 2
+    check = rcmeas.check_rising([1.0, 0.98, 1.3, 1.35, 1.4])
+    assert not check.rising and check.worst_step == 0
+
+
+@pytest.mark.parametrize("products", [[], [1.0], [1.0, np.nan], [[1.0, 2.0]]])
+def test_bad_products_raise(products):
+    with pytest.raises(ValueError):
+        rcmeas.check_rising(products)
