@@ -49,8 +49,9 @@ xdut vinp vinn vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6
 
 .control
 set num_threads=1
+option klu
 save v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(xdut.xcal.node)
-tran 20p 2.7u
+tran 0.5n 2.7u
 set wr_singlescale
 wrdata cal.txt v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(xdut.xcal.node)
 eprint xdut.lclk xdut.lrst xdut.ldet > events.txt

@@ -46,8 +46,9 @@ xdut vinp vinn vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6
 
 .control
 set num_threads=1
+option klu
 save v(done) v(vdd) v(vrefp) v(vrefn) i(vsup) i(vrp) i(vrn)
-tran 20p 3.6u
+tran 0.5n 3.6u
 meas tran tdone when v(done)=0.9 rise=1
 let tstart = tdone + 5 * 12.5n
 let tstop = tstart + 200 * 12.5n

@@ -46,11 +46,12 @@ xdut vinp vinn vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6
 
 .control
 set num_threads=1
+option klu
 save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(xdut.v2p) v(xdut.v2n) v(xdut.clkd)
 + v(xdut.dp0) v(xdut.dn0) v(xdut.dp1) v(xdut.dn1) v(xdut.dp2) v(xdut.dn2) v(xdut.dp3) v(xdut.dn3)
 + v(xdut.dp4) v(xdut.dn4) v(xdut.dp5) v(xdut.dn5) v(xdut.dp6) v(xdut.dn6)
-tran 20p 14.6u
+tran 0.5n 14.6u
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 let u0 = v(xdut.dp0) - v(xdut.dn0)
 let u1 = v(xdut.dp1) - v(xdut.dn1)

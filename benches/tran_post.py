@@ -37,7 +37,7 @@ def main():
     ones = sum((np.interp(edges, time, wave[name]) > 0.5 * vdd).astype(int) for name in dout)
     samples = (2.0 * ones - 7.0) / 7.0
 
-    result = spectrum.sndr(samples, F_IN, 1.0 / TS)
+    result = spectrum.analyse(samples, F_IN, 1.0 / TS)
 
     # INVARIANTS OVER THE RECORD
     window = (time >= edges[0] - TS) & (time <= edges[-1])
@@ -63,9 +63,29 @@ def main():
 
     np.savetxt(os.path.join(folder, "samples.txt"), samples, fmt="%.6f")
     if os.environ.get("KAZRC_PLOT"):
-        spectrum.plot(samples, F_IN, 1.0 / TS, os.environ["KAZRC_PLOT"],
-                      title=f"Transistor-level output spectrum, tran bench at {os.environ.get('SIGNOFF_CORNER', 'tt')}")
+        plot(samples, result, os.environ["KAZRC_PLOT"], os.environ.get("SIGNOFF_CORNER", "tt"))
     return 0
+
+
+def plot(samples, result, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    window = spectrum.hann(samples.size)
+    power = np.abs(np.fft.rfft(samples * window))**2
+    power /= np.max(power)
+    frequency = np.arange(power.size) / (samples.size * TS)
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    axes.semilogx(frequency[1:] / 1e6, 10 * np.log10(power[1:] + 1e-30), lw=0.8)
+    axes.axvline(2.0, color="k", ls=":", lw=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dB, Hann, tone at 0 dB)")
+    axes.set_title(f"Schematic, whole IP on transistors, {corner}: SNDR {result.sndr_db:.1f} dB "
+                   f"over {samples.size} cycles (tran bench)", fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
 
 
 if __name__ == "__main__":

@@ -317,3 +317,8 @@ def synthesise(delay=DELAY, obg=OBG, band=BAND, fs=FS, levels=LEVELS,
         raise RuntimeError(f"loop synthesis did not converge: {result.message}")
     return k
 
+
+
+def design_elements():
+    """Element values of the loop that the circuits are built to."""
+    return elements_from_coefficients(synthesise())

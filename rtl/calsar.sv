@@ -11,7 +11,8 @@ module calsar #(
   output logic [3:0] code,
   output logic       done,
   output logic       arm,      // release request, taken by the replica's latch on the next rising edge
-  output logic       read      // detector clock enable, passes exactly one rising edge
+  output logic       read,     // detector clock enable, passes exactly one rising edge
+  output logic       run       // loop clock enable, done moved to the falling edge
 );
 
   typedef enum logic [1:0] {HOLD, CHARGE, DECIDE, FINISHED} state_t;
@@ -75,9 +76,11 @@ module calsar #(
     if (!rst_n) begin
       arm  <= 1'b0;
       read <= 1'b0;
+      run  <= 1'b0;
     end else begin
       arm  <= (state == HOLD && count == RESET_CYCLES - 1) || (state == CHARGE);
       read <= (state == CHARGE && count == CHARGE_CYCLES - 1);
+      run  <= done;
     end
   end
 

@@ -6,10 +6,12 @@
 xrep clk arm read vrefp node detclk vdd vss replica
 
 * C_REP BANK
+* The bank returns to vrefp, not vss: the native switches then see 1.15 V of source against a
+* grounded gate and stay off, and the charging current closes its loop at the vrefp pin.
 * The fixed part is C0 less the node's own parasitics (detector gate, switch junctions,
 * resistor body), set so that the read trips half a code step above the nominal RC.
-xc0 node vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1
-xbank node vss code0 code1 code2 code3 vss capbank
+xc0 vrefp node sky130_fd_pr__cap_mim_m3_1 W=28.15 L=28.15 MF=1 m=1
+xbank node vrefp code0 code1 code2 code3 vss capbank
 
 * DETECTOR
 * Both reference inputs sit on the midpoint, so the pair compares node against vcm alone.

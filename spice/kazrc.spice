@@ -18,7 +18,9 @@ xn1 y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 code0 code1 code2 code3 done vdd vss
 
 * CLOCK AND BIAS
-xclk clk clkq clkd clkl vdd vss clkbuf
+* The flash and DAC clocks stop until calibration ends: no kick reaches the ladder
+* midpoint while the detector compares against it.
+xclk clk run clkq clkd clkl vdd vss clkbuf
 xbias ib1 ib2 vdd vss bias
 
 * LOOP FILTER
@@ -38,9 +40,9 @@ xcal clkl arm read vrefp vcm code0 code1 code2 code3 det detb vdd vss caldet
 * Inputs switch at half the supply with 1 ps delay, so no edge reaches the logic as unknown.
 abin [clkl rst_n det] [lclk lrst ldet] kazrc_in
 .model kazrc_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-acal [lclk lrst ldet] [lcode3 lcode2 lcode1 lcode0 ldone larm lread] kazrc_calsar
+acal [lclk lrst ldet] [lcode3 lcode2 lcode1 lcode0 ldone larm lread lrun] kazrc_calsar
 .model kazrc_calsar d_cosim simulation="ivlng" sim_args=["$ROOT/build/calsar.vvp"]
-about [lcode3 lcode2 lcode1 lcode0 ldone larm lread] [bcode3 bcode2 bcode1 bcode0 bdone barm bread] kazrc_out
+about [lcode3 lcode2 lcode1 lcode0 ldone larm lread lrun] [bcode3 bcode2 bcode1 bcode0 bdone barm bread brun] kazrc_out
 .model kazrc_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * LOGIC DRIVERS
@@ -52,6 +54,7 @@ xbdone bdone done vdd vss kazrc_buf
 xbrst bdone rst vdd vss kazrc_inv
 xbarm barm arm vdd vss kazrc_buf
 xbread bread read vdd vss kazrc_buf
+xbrun brun run vdd vss kazrc_buf
 
 * OUTPUT CODE
 xbo0 dq0 dout0 vdd vss kazrc_buf

@@ -208,3 +208,12 @@ def test_unstable_loop_fails_recovery(model):
                                       modulator.Corner(1.4, 1.4, 0.6)],
                               cycles=2048, overdrive_cycles=256, settle_cycles=512)
     assert list(box.recovers()) == [True, False]
+
+
+def test_design_elements_are_the_synthesised_loop(target):
+    elements = loop.design_elements()
+    rebuilt = elements.coefficients()
+    assert rebuilt.k0 == pytest.approx(target.k0, rel=1e-3)
+    assert rebuilt.k1 == pytest.approx(target.k1, rel=1e-3)
+    assert rebuilt.k2 == pytest.approx(target.k2, rel=1e-3)
+    assert elements.rin * elements.c1 == pytest.approx(24.5e-9)

@@ -12,20 +12,20 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=node}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=detclk}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=42.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=42.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=r1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {Rin-type unit; four in series give 4 Rin, so tau_rep tracks Rin*C1} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 240 0 0 0 {name=R2 L=42.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 240 0 0 0 {name=R2 L=42.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 240 -30 0 0 {name=l4 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 240 30 0 0 {name=l5 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 480 0 0 0 {name=R3 L=42.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 480 0 0 0 {name=R3 L=42.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l7 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 480 30 0 0 {name=l8 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 460 0 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 720 0 0 0 {name=R4 L=42.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 720 0 0 0 {name=R4 L=42.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l10 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 720 30 0 0 {name=l11 sig_type=std_logic lab=node}
 C {lab_pin.sym} 700 0 0 0 {name=l12 sig_type=std_logic lab=vss}
