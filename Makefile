@@ -10,7 +10,7 @@ CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
 LVS_NETLISTS := $(foreach c,$(CELLS),build/lvs/$(c).spice)
 
-.PHONY: all netlists logic stimulus test signoff main clean
+.PHONY: all setup netlists logic stimulus test signoff check main clean
 
 all: netlists logic stimulus
 
@@ -46,11 +46,26 @@ build/stim/clock_tran.spice: kazrc/stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) -m kazrc.stimulus $@ --cycles 1200 --jitter-ps 5 --seed 2002
 
-test: all
-	$(PYTHON) -m pytest -q tests
+# SET-UP, TESTS AND SIGN-OFF
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(HOME)/.xschem
+
+test: setup all
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/kazrc.toml
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+# The whole IP converting -3 dBFS at 1.9 MHz at tt on transistors: SNDR and spectrum.
+main: setup all
+	KAZRC_PLOT=$(CURDIR)/build/spectrum.png signoff sim signoff/kazrc.toml tran --corner tt
+	@echo "spectrum: build/spectrum.png"
 
 clean:
 	rm -rf build

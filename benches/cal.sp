@@ -1,5 +1,5 @@
 kazrc calibration bench
-* calibrate, convert, pulse rst_n, calibrate again; then the passive products at every code
+* calibrate, convert, pulse rst_n, calibrate again; passive copies count through the codes meanwhile
 
 .param vdd=1.8
 .temp 27
@@ -31,8 +31,8 @@ rrp vrp0 vrefp 10
 vrn vrn0 0 0.65
 rrn vrn0 vrefn 10
 
-* RESET: RELEASED AT 50 NS, PULSED LOW FOR TWO CYCLES AT 1.5 US
-vrst rst0 0 pwl(0 0 50n 0 50.1n {vdd} 1.5u {vdd} 1.5001u 0 1.525u 0 1.5251u {vdd})
+* RESET: RELEASED AT 50 NS, PULSED LOW FOR TWO CYCLES AT 1.2 US
+vrst rst0 0 pwl(0 0 50n 0 50.1n {vdd} 1.2u {vdd} 1.2001u 0 1.225u 0 1.2251u {vdd})
 rrst rst0 rst_n 50
 
 * INPUT, -3 DBFS AT 1.9 MHZ, 50 OHM PER SIDE
@@ -45,34 +45,16 @@ xdut vinp vinn vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6
 + code0 code1 code2 code3 done vdd 0 kazrc
 
 * PASSIVE PRODUCTS
-.include $ROOT/benches/passive.inc
+.include $ROOT/benches/passive_tran.inc
 
 .control
 set num_threads=1
 option klu
-save v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(xdut.xcal.node)
-tran 0.5n 2.7u
+save v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(xdut.xcal.node) i(vr1b) i(vc1b) i(vr2b) i(vc2b)
+tran 0.5n 2.35u
 set wr_singlescale
 wrdata cal.txt v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(xdut.xcal.node)
+wrdata passive.txt i(vr1b) i(vc1b) i(vr2b) i(vc2b)
 eprint xdut.lclk xdut.lrst xdut.ldet > events.txt
-* PASSIVE PRODUCTS AT EVERY CODE, 100 KHZ
-let code = 0
-while code < 16
-  let bit0 = code % 2
-  let bit1 = floor(code / 2) % 2
-  let bit2 = floor(code / 4) % 2
-  let bit3 = floor(code / 8) % 2
-  alter epc0 gain = $&bit0
-  alter epc1 gain = $&bit1
-  alter epc2 gain = $&bit2
-  alter epc3 gain = $&bit3
-  ac lin 1 100k 100k
-  let r1 = 1 / real(i(vr1b))
-  let r2 = 1 / real(i(vr2b))
-  let c1 = imag(i(vc1b)) / (2 * pi * 1e5)
-  let c2 = imag(i(vc2b)) / (2 * pi * 1e5)
-  echo "$&code $&r1 $&c1 $&r2 $&c2" >> passive.txt
-  let code = code + 1
-end
 .endc
 .end

@@ -48,7 +48,8 @@ def main():
     unknown = invariants.count_unknown(event_times, states, releases[0])
 
     # PASSIVE PRODUCTS
-    table = passive.read_passive_table(os.path.join(folder, "passive.txt"))
+    time_p, currents = invariants.read_wrdata(os.path.join(folder, "passive.txt"), ["r1", "c1", "r2", "c2"])
+    table = passive.from_transient(time_p, currents["r1"], currents["c1"], currents["r2"], currents["c2"])
     elements = design_elements()
     tau1 = passive.products(table, "r1", "c1")
     tau2 = passive.products(table, "r2", "c2")
@@ -56,6 +57,8 @@ def main():
     error2 = passive.error_pct(tau2, elements.r2 * elements.c2)
     expected = passive.best_code(error1)
     worst_after = max(passive.worst_abs(error1[codes]), passive.worst_abs(error2[codes]))
+    for code in range(passive.CODES):
+        print(f"rc1_error_pct_c{code} = {error1[code]:.2f}")
     worst_before = max(abs(error1[UNCALIBRATED_CODE]), abs(error2[UNCALIBRATED_CODE]))
 
     print(f"code_found = {codes[0]}")

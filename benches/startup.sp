@@ -42,45 +42,70 @@ CQN v2n 0 100f
 .control
 set num_threads=1
 save vsense#branch v1p v1n v2p v2n
-tran 2n 6u uic
-let ib = i(vsense)
-let cm1 = (v(v1p)+v(v1n))/2
-let cm2 = (v(v2p)+v(v2n))/2
-meas tran ibf avg ib from=5.5u to=6u
-meas tran cm1f avg cm1 from=5.5u to=6u
-meas tran cm2f avg cm2 from=5.5u to=6u
-let e1 = abs(ib-ibf)/(0.02*abs(ibf)+1e-12)
-let e2 = abs(cm1-cm1f)/0.02
-let e3 = abs(cm2-cm2f)/0.02
-meas tran t1 when e1=1 fall=last
-meas tran t2 when e2=1 fall=last
-meas tran t3 when e3=1 fall=last
-let tset = t1
-if t2 > tset
-  let tset = t2
+let worst = 0
+let ramp = 1e-6
+let case = 0
+while case < 2
+  if case = 1
+    let ramp = 100e-6
+    alterparam tramp = 100u
+    reset
+  end
+  let tend = ramp + 5e-6
+  tran 2n $&tend uic
+  let from = ramp + 4.5e-6
+  let ib = i(vsense)
+  let cm1 = (v(v1p)+v(v1n))/2
+  let cm2 = (v(v2p)+v(v2n))/2
+  meas tran ibf avg ib from=$&from to=$&tend
+  meas tran cm1f avg cm1 from=$&from to=$&tend
+  meas tran cm2f avg cm2 from=$&from to=$&tend
+  let e1 = abs(ib-ibf)/(0.02*abs(ibf)+1e-12)
+  let e2 = abs(cm1-cm1f)/0.02
+  let e3 = abs(cm2-cm2f)/0.02
+  meas tran t1 when e1=1 fall=last
+  meas tran t2 when e2=1 fall=last
+  meas tran t3 when e3=1 fall=last
+  let tset = t1
+  if t2 > tset
+    let tset = t2
+  end
+  if t3 > tset
+    let tset = t3
+  end
+  let settle = (tset - ramp)/1e-6
+  if settle < 0
+    let settle = 0
+  end
+
+  * A dead bias or a railed common mode settles at once, so the final values are held
+  * to their design values before the settling time counts.
+  if abs(ibf - 50e-6) > 0.3*50e-6
+    echo "startup: bias current off its design value, failing"
+    let settle = 1000
+  end
+  if abs(cm1f - 0.9) > 0.05
+    echo "startup: first op-amp output common mode off 0.9 V, failing"
+    let settle = 1000
+  end
+  if abs(cm2f - 0.9) > 0.05
+    echo "startup: second op-amp output common mode off 0.9 V, failing"
+    let settle = 1000
+  end
+  if settle > worst
+    let worst = settle
+  end
+  let ibias_ua = ibf*1e6
+  let vcm1_mv = cm1f*1e3
+  let vcm2_mv = cm2f*1e3
+  let ramp_us = ramp*1e6
+  echo "ramp_us = $&ramp_us"
+  echo "ibias_ua = $&ibias_ua"
+  echo "vcm1_mv = $&vcm1_mv"
+  echo "vcm2_mv = $&vcm2_mv"
+  let case = case + 1
 end
-if t3 > tset
-  let tset = t3
-end
-let settle_us = (tset - 1e-6)/1e-6
-if settle_us < 0
-  let settle_us = 0
-end
-let ibias_ua = ibf*1e6
-let vcm1_mv = cm1f*1e3
-let vcm2_mv = cm2f*1e3
-if abs(ibf - 50e-6) > 0.3*50e-6
-  echo "startup: bias current off its design value, failing"
-  let settle_us = 1000
-end
-if abs(cm1f - 0.9) > 0.05
-  echo "startup: first op-amp output common mode off 0.9 V, failing"
-  let settle_us = 1000
-end
-if abs(cm2f - 0.9) > 0.05
-  echo "startup: second op-amp output common mode off 0.9 V, failing"
-  let settle_us = 1000
-end
-print settle_us ibias_ua vcm1_mv vcm2_mv
+let settle_us = worst
+print settle_us
 .endc
 .end

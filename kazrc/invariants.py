@@ -35,6 +35,8 @@ def read_eprint(path):
         names.append(lines[position])
         position += 1
     for line in lines[position:]:
+        if line.startswith("****"):
+            break
         if not line:
             continue
         fields = line.split()

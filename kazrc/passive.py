@@ -51,3 +51,49 @@ def monotonic(tau):
     if tau.size < 2:
         raise ValueError("need at least two codes")
     return int(np.all(np.diff(tau) > 0))
+
+
+# TRANSIENT MEASUREMENT
+CODE_TIME = 140e-9  # each code of the copies' counter
+RAMP_TIME = 20e-9  # half a period of the triangle drive, rising first
+RAMP_SLOPE = 0.2 / RAMP_TIME  # V/s
+RESISTOR_VOLTS = 0.1
+SETTLE = 20e-9  # skipped after each code step
+EDGE = 4e-9  # skipped at each end of a ramp
+
+
+def _ramp_mean(time, current, start):
+    grid = np.linspace(start + EDGE, start + RAMP_TIME - EDGE, 64)
+    return float(np.mean(np.interp(grid, time, current)))
+
+
+def from_transient(time, r1, c1, r2, c2):
+    """Passive table from the copies' currents while they count through the codes.
+
+    A bank's capacitance is the difference of its mean current on rising and falling ramps,
+    taken away from the corners, over twice the slope; a resistor's is its volts over its
+    mean current.
+    """
+    time = np.asarray(time)
+    if time.size < 2 or time[-1] < CODES * CODE_TIME:
+        raise ValueError(f"the record ends before the last code ({CODES * CODE_TIME:.3g} s)")
+    rows = []
+    for code in range(CODES):
+        begin, end = code * CODE_TIME + SETTLE, (code + 1) * CODE_TIME
+        first = int(np.ceil(begin / RAMP_TIME - 1e-9))
+        last = int(np.floor(end / RAMP_TIME + 1e-9)) - 1
+        ramps = range(first, last + 1)
+        values = []
+        for current in (c1, c2):
+            rising = [_ramp_mean(time, current, k * RAMP_TIME) for k in ramps if k % 2 == 0]
+            falling = [_ramp_mean(time, current, k * RAMP_TIME) for k in ramps if k % 2 == 1]
+            if not rising or not falling:
+                raise ValueError("a code holds no whole rising and falling ramp")
+            values.append((np.mean(rising) - np.mean(falling)) / (2 * RAMP_SLOPE))
+        window = (time >= begin) & (time <= end)
+        resistors = [RESISTOR_VOLTS / np.mean(np.asarray(current)[window]) for current in (r1, r2)]
+        rows.append((code, resistors[0], values[0], resistors[1], values[1]))
+    table = np.array(rows)
+    if not np.all(np.isfinite(table[:, 1:])) or np.any(table[:, 1:] <= 0):
+        raise ValueError("a resistance or capacitance came out not positive")
+    return {name: table[:, k] for k, name in enumerate(COLUMNS)}

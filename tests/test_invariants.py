@@ -76,7 +76,8 @@ def test_first_crossing_direction():
 def test_eprint_unknown_count(tmp_path):
     path = tmp_path / "events.txt"
     path.write_text("\n**** Results Data ****\n\nTime or Step\nclk\ndet\n\n\n"
-                    "0.0e+00 0s 0s\n1.0e-09 Us 0s\n2.0e-09 1s Uz\n3.0e-09 0s 1r\n")
+                    "0.0e+00 0s 0s\n1.0e-09 Us 0s\n2.0e-09 1s Uz\n3.0e-09 0s 1r\n\n"
+                    "**** Messages ****\n\n**** Statistics ****\nOperating point load calls: 12\n")
     times, states = invariants.read_eprint(path)
     assert invariants.count_unknown(times, states, 0.0) == 2
     assert invariants.count_unknown(times, states, 1.5e-9) == 1

@@ -64,3 +64,46 @@ def test_garbled_and_missing_tables_fail(tmp_path):
         passive.read_passive_table(tmp_path / "missing.txt")
     with pytest.raises(ValueError):
         passive.error_pct([1.0], 0.0)
+
+
+def copies(r1=10e3, r2=3.78e3, c0=1.764e-12, cu=0.111e-12, ron=200.0, sign=1.0):
+    """Currents of the bench copies: resistors at 0.1 V, banks on the triangle through R_on."""
+    step = 0.05e-9
+    time = np.arange(0, 16 * passive.CODE_TIME + 5e-9, step)
+    phase = (time % 40e-9) / 20e-9
+    drive = np.where(phase < 1, 0.8 + 0.2 * phase, 1.2 - 0.2 * phase)
+    code = np.minimum((time // passive.CODE_TIME).astype(int), 15)
+    c = c0 + code * cu
+    cap_volts = np.empty_like(time)
+    cap_volts[0] = drive[0]
+    for k in range(1, time.size):
+        tau = ron * c[k]
+        cap_volts[k] = cap_volts[k - 1] + (drive[k] - cap_volts[k - 1]) * (1 - np.exp(-step / tau))
+    current = sign * np.gradient(cap_volts, time) * c
+    return time, np.full_like(time, 0.1 / r1), current, np.full_like(time, 0.1 / r2), current
+
+
+def test_transient_copies_give_r_and_c():
+    time, r1, c1, r2, c2 = copies()
+    table = passive.from_transient(time, r1, c1, r2, c2)
+    assert table["r1"][3] == pytest.approx(10e3, rel=1e-6)
+    assert table["r2"][3] == pytest.approx(3.78e3, rel=1e-6)
+    assert table["c1"][0] == pytest.approx(1.764e-12, rel=2e-3)
+    assert table["c1"][15] == pytest.approx(1.764e-12 + 15 * 0.111e-12, rel=2e-3)
+    assert passive.monotonic(table["c1"]) == 1
+
+
+def test_transient_copies_catch_a_factor_of_two_and_a_sign():
+    time, r1, c1, r2, c2 = copies(cu=0.222e-12)
+    table = passive.from_transient(time, r1, c1, r2, c2)
+    assert table["c1"][15] == pytest.approx(1.764e-12 + 15 * 0.222e-12, rel=2e-3)
+    time, r1, c1, r2, c2 = copies(sign=-1.0)
+    with pytest.raises(ValueError):
+        passive.from_transient(time, r1, c1, r2, c2)
+
+
+def test_transient_copies_need_the_whole_count():
+    time, r1, c1, r2, c2 = copies()
+    cut = time < 10 * passive.CODE_TIME
+    with pytest.raises(ValueError):
+        passive.from_transient(time[cut], r1[cut], c1[cut], r2[cut], c2[cut])

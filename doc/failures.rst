@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and fix.
+
+Loop overloads the quantizer inside the box
+-------------------------------------------
+
+The loop synthesised at an out-of-band gain of 2.5 (ideal SQNR 66.9 dB) failed the
+box check: at α 1.10 and a delay of 0.60 Ts a −3 dBFS tone drove the quantizer
+input to 1.26 FS, beyond the 8/7 FS at which the quantization error leaves half
+an LSB. The loop is now synthesised at a gain of 2.05, which passes the box from
+α 0.80 to 1.10 (peak 1.11 FS) at an ideal SQNR of 64.5 dB.
+
+Overload line drawn at the last level
+-------------------------------------
+
+The first box check counted |y| > 1 FS as overload, which is the last DAC level
+and not the edge of the quantizer's range. The line is now 1 + 1/7 FS, the last
+level plus half an LSB.
+
+Replica bank read every unit at every code
+------------------------------------------
+
+The replica's capacitor bank returned to vss, so its native switches saw 0 V of
+gate-source voltage when off, which for a native device is on. The replica time
+constant at code 6 came out at 142 ns instead of about 95 ns. The bank now returns
+to vrefp, where an off switch sees −1.15 V.
+
+Detector offset from its own kick
+---------------------------------
+
+The detector StrongARM compared the 40 kΩ replica node against the stiff ladder
+midpoint, so the kick of its input pair landed on one input only and moved the
+trip point 12 to 29 mV above 0.9 V, about one code step. The comparator now sees
+a copy of the midpoint behind a Rin-type unit and 2.4 pF, so the kick lands on
+both inputs alike and the trip point is back within a few mV of 0.9 V.
+
+Flash kick on the ladder midpoint
+---------------------------------
+
+The seven flash comparators pull 10 to 20 mV out of the ladder taps after each
+decision, and the midpoint is also the detector's threshold. The flash and DAC
+clocks are now gated off by calsar until calibration ends (the enable moves on
+the falling edge, so no clock pulse is cut).
+
+NAND latch memory offset in the flash comparator
+------------------------------------------------
+
+A NAND SR latch wired straight onto the StrongARM's output nodes loaded them
+according to its stored state, which gave an offset large enough that a 1 mV
+input never flipped the output. Each node now drives an inverter into a NOR SR
+latch.
+
+Transient step capped at the print step
+---------------------------------------
+
+The whole-IP transient was first run with a 20 ps step argument, which ngspice
+also takes as the largest internal step: 64 cycles took 9.6 CPU minutes. With a
+0.5 ns step the same slice runs about four times faster, and the edges are still
+resolved by the simulator's own step control.
