@@ -11,7 +11,9 @@ vpc2 pc2 0 pulse(0 {vdd} 560n 0.1n 0.1n 559.9n 1120n)
 vpc3 pc3 0 pulse(0 {vdd} 1120n 0.1n 0.1n 1119.9n 2240n)
 
 * TRIANGLE DRIVE
-vtri tri 0 pulse(0.8 1.0 0 20n 20n 0 40n)
+* 100 Ohm of source resistance, so that no capacitor sits between two ideal sources.
+vtri tri0 0 pwl(0 0.8 20n 1.0 40n 0.8) r=0
+rtri tri0 tri 100
 
 * RIN
 vr1a r1a 0 1.0

@@ -25,7 +25,7 @@ rrefn refn_src vrefn 10
 * 80 MHz with 150 ps edges through 50 Ohm, rising at 1 ns + k*tper
 vclk clk_src 0 pulse(0 {vdd} 0.925n 150p 150p {tper/2-150p} {tper})
 rclk clk_src clkin 50
-xclk clkin clkq clkd clkl vdd vss clkbuf
+xclk clkin vdd clkq clkd clkl vdd vss clkbuf
 cclkl clkl 0 50f
 
 * INPUT
