@@ -44,6 +44,19 @@ decision, and the midpoint is also the detector's threshold. The flash and DAC
 clocks are now gated off by calsar until calibration ends (the enable moves on
 the falling edge, so no clock pulse is cut).
 
+Flash thresholds pushed apart by the comparators' own kick
+-----------------------------------------------------------
+
+The first whole-IP conversion at tt gave 59.8 dB, with v2 at 1.5 FS at the sampling
+instants and the flash thresholds read back from the record at 0, ±0.23, ±0.46 and
+±0.66 V instead of 0, ±0.14, ±0.29 and ±0.43 V. The seven comparators share v2p and v2n,
+and the comparators that decide first kick the shared inputs through the drain-gate
+capacitance of their 6/0.5 input devices before the marginal one has decided, which
+widened every threshold by about 1.6 and acted like a quantizer gain of 0.62. With the
+inputs behind 300 Ω the same cell missed its thresholds by 0.52 V. The input and reference
+pairs are now 1/1, which keeps about 1 µm² for offset and cut the threshold error behind
+300 Ω to 9 mV.
+
 NAND latch memory offset in the flash comparator
 ------------------------------------------------
 

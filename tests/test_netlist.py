@@ -1,6 +1,7 @@
 """The IP's hierarchy holds kit devices only, apart from the logic bridges and marked wire loads."""
 
 import re
+import shlex
 from pathlib import Path
 
 import pytest
@@ -62,10 +63,11 @@ def walk(subckts, models, top):
         seen.add(name)
         assert name in subckts, f"subcircuit {name} is not defined"
         for line in subckts[name]:
-            words = line.split()
+            words = shlex.split(line)
             kind = words[0][0].lower()
             if kind == "x":
-                target = next(w for w in reversed(words) if "=" not in w)
+                first_parameter = next((k for k, w in enumerate(words) if "=" in w), len(words))
+                target = words[first_parameter - 1]
                 if target.startswith(KIT_PREFIX):
                     reached.add(target)
                     if MOSFET.match(target):
