@@ -2,7 +2,6 @@ kazrc calibration bench
 * calibrate, convert, pulse rst_n, calibrate again; passive copies count through the codes meanwhile
 
 .param vdd=1.8
-.temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/sim/opamp.spice
 .include build/sim/bias.spice

@@ -2,7 +2,6 @@ kazrc capacitor code bench
 * passive RC of each integrator at all 16 codes, and each integrator's gain at fs/2
 
 .param vdd=1.8
-.temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/sim/opamp.spice
 .include build/sim/capbank.spice

@@ -7,7 +7,6 @@ loop2: second integrator loop gain, differential and common mode
 .include $ROOT/spice/int2.spice
 .param vdd=1.8
 .param code=0
-.temp 27
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}

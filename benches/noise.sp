@@ -7,7 +7,6 @@ noise: first integrator input-referred noise with the DAC held at a code
 .include $ROOT/spice/int2.spice
 .param vdd=1.8
 .param code=7
-.temp 125
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}

@@ -2,7 +2,6 @@ kazrc power bench
 * whole IP converting -3 dBFS at 1.9 MHz for 200 cycles after calibration
 
 .param vdd=1.8
-.temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/sim/opamp.spice
 .include build/sim/bias.spice

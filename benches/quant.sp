@@ -9,7 +9,6 @@ quant: flash quantizer, DAC units and clock buffer on a slow input triangle
 .include $ROOT/spice/dac.spice
 
 .param vdd=1.8
-.temp 27
 .param tper=12.5n
 .param ncyc=40
 

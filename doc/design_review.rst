@@ -55,7 +55,9 @@ not built yet, the finding says so and the part stands in ``signoff/pending``.
        the 50 kΩ replica node move the RC by 2 to 6%.
      - C_rep charges from vss towards vrefp and is compared with the ladder midpoint
        after 12 cycles; the detector is clocked only on the read edge; its gate is
-       part of the node's parasitics taken out of C_rep's fixed part.
+       part of the node's parasitics taken out of C_rep's fixed part. The detector sees
+       the midpoint through a Rin-type unit and 2.4 pF, so its own kick lands on both
+       inputs alike, and the flash clock is stopped while it works.
      - rc_cal at ss_cold and ss_hot; rc_cal_mismatch.
    * - DR6
      - major

@@ -72,3 +72,11 @@ The whole-IP transient was first run with a 20 ps step argument, which ngspice
 also takes as the largest internal step: 64 cycles took 9.6 CPU minutes. With a
 0.5 ns step the same slice runs about four times faster, and the edges are still
 resolved by the simulator's own step control.
+
+Start-up window narrower than the bias spread
+---------------------------------------------
+
+The start-up bench first failed any bias current more than 30% from 50 µA. A constant-gm
+reference follows 1/R², and with the kit's low resistor corner it settles at 67 µA at
+ss_cold and ff_hot, so the bench failed two live parts. The window is now half to twice
+the design value, which still fails a bias left in its zero-current state.
