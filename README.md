@@ -69,7 +69,76 @@ reference is not disturbed by the flash.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the `signoff run signoff/kazrc.toml` of `.ci/run` on a clean clone, on
+2026-12-20, all from the schematic (xschem netlists with junction areas and estimated wire
+loads; no block is drawn yet). Each row is judged at the corners of the specification's
+limits: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, low R and C), ss_hot (1.71 V, 125 C, high R
+and C) and ff_hot (1.89 V, 125 C, low R and C). A transient carries no device noise.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| conversion_tt, conversion: SNDR, −3 dBFS, 1.9 MHz, 5 ps jitter | ≥ 60 dB | 62.9 | 65.9 | 65.9 | 62.5 | tran |
+| dac_nrz: DAC violations | 0 | 0 | 0 | 0 | 0 | tran |
+| peak of v2 between samples (printed) | | 556 mV | 576 mV | 587 mV | 573 mV | tran |
+| rc_cal: passive RC error after calibration | ≤ 8% | 0.85% | 1.83% | 4.18% | 0.94% | cal |
+| RC error before calibration, at code 6 (printed) | | 0.85% | 28.2% | 33.9% | 20.8% | cal |
+| code found / code the passive RC calls for | | 6 / 6 | 15 / 15 | 0 / 1 | 12 / 12 | cal |
+| rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 3.19% | | | | cal |
+| cal_cycles | ≤ 128 | 68 | 68 | 68 | 68 | cal |
+| code_frozen: code changes after done | 0 | 0 | 0 | 0 | 0 | cal |
+| unknown levels at calsar's inputs (printed) | | 0 | 0 | 0 | 0 | cal |
+| cal_monotonic | 1 | 1 | 1 | 1 | 1 | codes |
+| noise, at 125 C, .noise estimate | ≤ 70 µVrms | 50.5 | 47.3 | 53.8 | 46.9 | noise |
+| pm_int1, codes 0 / 15 | ≥ 55° | 85.9 / 80.0 | 84.4 / 78.3 | 91.3 / 86.1 | 81.0 / 75.4 | loop1 |
+| pm_cmfb1, codes 0 / 15 | ≥ 45° | 68.1 / 67.6 | 66.1 / 65.6 | 73.0 / 72.3 | 58.7 / 58.3 | loop1 |
+| pm_int2, codes 0 / 15 | ≥ 55° | 75.8 / 72.7 | 74.1 / 70.9 | 79.4 / 76.4 | 72.7 / 69.4 | loop2 |
+| pm_cmfb2, codes 0 / 15 | ≥ 45° | 72.6 / 72.4 | 71.8 / 71.5 | 82.6 / 82.4 | 68.7 / 68.6 | loop2 |
+| startup: settling after a 1 µs and a 100 µs ramp | ≤ 2 µs | 0 | 0.0001 | 0 | 0 | startup |
+| bias current at the end of start-up (printed) | 25 to 100 µA | 55.6 | 57.1 | 57.5 | 80.1 | startup |
+| power, converting | ≤ 8 mW | 5.99 mW (5.84 supply, 0.16 references) | | | | power |
+| jitter_psi: ψ eigen against impulse sum | ≤ 0.1% | 1e-14 % | | | | jitter (analysis) |
+
+The common-mode margins come from the response to the vcm reference, T = H/(1 − H), because
+the CMFB loop closes inside the op-amp cell, out of reach of a probe at its pins. In a work
+copy with a Tian probe inside the op-amp the margin read 6 to 15° lower (52.9° at ss_hot for
+int1 at code 0), which still meets 45°. The op-amp's own DC gain is 47 dB loaded and 49.3 dB
+unloaded at ff_hot, under the plan's 50 dB.
+
+A 1024-cycle record of second-order shaped noise scatters by about 1.5 dB rms around its
+mean SNDR (20 behavioural records at this loop: 66.3 ± 1.4 dB), so one transistor record
+carries that uncertainty.
+
+`doc/spectrum_tt.png` is the output spectrum of the tt record of that run, written by
+`benches/tran_post.py` (schematic, transistors, Hann window over the raw record, so the
+tone's own skirt shows beside it).
+
+Rows on the model (sndr, agreement, jitter_prediction and the stretch rows), the logic rows
+and the layout are not built yet; they stand in `signoff/pending`.
+
+### Run time
+
+Before the record length was fixed, a 64-cycle slice of the whole IP converting after
+calibration was timed: 112 CPU s at tt and 104 CPU s at ss (1.71 V, −40 C, nominal R and C),
+about 1.7 s a cycle, on one core while five other runs shared the machine. The record is 1024
+cycles after calibration and 64 settling cycles. CPU minutes per run in the CI run (one core
+each, eight at a time):
+
+| Bench | Runs | Minutes a run | minutes set |
+|---|---|---|---|
+| tran | 4 corners | 36.4 to 42.3 | 85 |
+| power | tt | 9.2 | 20 |
+| cal | 4 corners and 10 mismatch samples at tt | 5.9 to 7.7 | 16 |
+| startup | 4 corners, two ramps each | 0.5 to 0.7 | 2 |
+| codes | 4 corners | 0.1 to 0.4 | 1 |
+| loop1, loop2 | 4 corners at codes 0 and 15 | about 0.2 | 1 |
+| noise | 4 corners at 125 C | about 0.2 | 1 |
+| jitter | once | about 0.1 | 1 |
+| planted fault (cal at 4 corners) | 4 | 7.3 in all | |
+
+The whole CI run took 59.5 minutes of wall time and 288 CPU minutes on eight cores. That is
+over the 30-minute aim and the 200 CPU minutes that would keep a two-core machine inside two
+hours, because each whole-IP cycle costs about 1.7 s in ngspice with the kit's models.
+
 
 ## Running it
 
