@@ -47,7 +47,7 @@ the falling edge, so no clock pulse is cut).
 Flash thresholds pushed apart by the comparators' own kick
 -----------------------------------------------------------
 
-The first whole-IP conversion at tt gave 59.8 dB, with v2 at 1.5 FS at the sampling
+The first whole-IP conversion at tt (a work run of the tran bench, schematic) gave 59.8 dB, with v2 at 1.5 FS at the sampling
 instants and the flash thresholds read back from the record at 0, ±0.23, ±0.46 and
 ±0.66 V instead of 0, ±0.14, ±0.29 and ±0.43 V. The seven comparators share v2p and v2n,
 and the comparators that decide first kick the shared inputs through the drain-gate
@@ -80,3 +80,11 @@ The start-up bench first failed any bias current more than 30% from 50 µA. A co
 reference follows 1/R², and with the kit's low resistor corner it settles at 67 µA at
 ss_cold and ff_hot, so the bench failed two live parts. The window is now half to twice
 the design value, which still fails a bias left in its zero-current state.
+
+Benches ran every corner at 27 C
+--------------------------------
+
+Every deck first carried its own ``.temp 27`` for work runs, and that line came after the
+sign-off header's corner temperature, so the ss_cold, ss_hot and ff_hot runs of a first
+full sign-off run were simulated at 27 C. The sign-off tool flagged it, that run was thrown
+away, and the decks now take their temperature from the header alone.
