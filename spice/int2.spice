@@ -6,14 +6,13 @@
 .param int2_c0_w = 29.55  $ C0 = 1.764 pF, square
 .param int2_rst_w = 8  $ native reset switch, well under 1 kOhm at ss_cold so the bank discharges in the reset time
 
-.subckt int2 v1p v1n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 outp outn code0 code1 code2 code3 rst vcm ibias vdd vss
-XCORE v1p v1n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 outp outn code0 code1 code2 code3 rst vcm ibias vdd vss outp outn int2_core
-.ends int2
-
-.subckt int2_core v1p v1n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 outp outn code0 code1 code2 code3 rst vcm ibias vdd vss amp_p amp_n
+* The op-amp outputs (amp_p, amp_n) come out apart from the network side (outp, outn),
+* and the CM sense node (cms) apart from the error pair's gate (cmg). The level above
+* joins each pair, so a loop bench can break either loop outside the cell.
+.subckt int2 v1p v1n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 outp outn code0 code1 code2 code3 rst vcm ibias vdd vss amp_p amp_n cms cmg
 
 * OP-AMP
-XOP sump sumn amp_p amp_n vcm ibias vdd vss opamp
+XOP sump sumn amp_p amp_n vcm ibias vdd vss cms cmg opamp
 
 * INPUT RESISTORS
 XRINP_1 v1p inp_1 vss sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
@@ -115,4 +114,4 @@ XBN outp zn code0 code1 code2 code3 vss capbank
 * RESET SWITCHES
 XMRP zp rst outn vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W={int2_rst_w} nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 XMRN zn rst outp vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W={int2_rst_w} nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-.ends int2_core
+.ends int2

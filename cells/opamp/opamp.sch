@@ -12,6 +12,8 @@ C {ipin.sym} -400 -440 0 0 {name=p5 lab=vcm}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=vss}
+C {opin.sym} -400 -280 0 0 {name=p9 lab=cms}
+C {ipin.sym} -400 -240 0 0 {name=p10 lab=cmg}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
@@ -116,7 +118,7 @@ C {lab_pin.sym} 620 520 0 0 {name=l64 lab=vss}
 T {error amp tail, 100 uA} 560 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 520 0 0 {name=ME1 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l65 lab=ea}
-C {lab_pin.sym} 880 520 0 0 {name=l66 lab=cms}
+C {lab_pin.sym} 880 520 0 0 {name=l66 lab=cmg}
 C {lab_pin.sym} 920 550 0 0 {name=l67 lab=etail}
 C {lab_pin.sym} 920 520 0 0 {name=l68 lab=vss}
 T {error pair, lvt for 0.9 V input} 860 570 0 0 0.2 0.2 {}
