@@ -12,7 +12,7 @@ PSI_TOLERANCE_PCT = 0.1
 
 
 def main():
-    k = loop.synthesise()
+    k = loop.DESIGN
     if not k.realisable():
         print(f"synthesised loop is not realisable: {k}")
         return 1
@@ -25,6 +25,7 @@ def main():
     print(f"k0 = {k.k0:.5f}")
     print(f"k1 = {k.k1:.5f}")
     print(f"k2 = {k.k2:.5f}")
+    print(f"g = {k.g:.5f}")
     print(f"sqnr_ideal_db = {loop.ideal_sqnr_db(ntf):.2f}")
     print(f"psi = {psi:.5f}")
     print(f"psi_direct = {direct:.5f}")

@@ -98,7 +98,7 @@ def plot_terms(path, k=None, delay=loop.DELAY):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    k = k or loop.synthesise(delay=delay)
+    k = k or loop.DESIGN
     ntf = loop.ntf_from_coefficients(k, delay)
     psi = psi_eigen(ntf)
 

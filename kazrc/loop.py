@@ -14,7 +14,7 @@ FS = 1.0 / TS
 BAND = 2.0e6
 LEVELS = 8
 DELAY = 0.52
-OBG = 2.05  # 2.5 overloads the quantizer at alpha 1.10, delay 0.60 Ts
+OBG = 1.65  # with the resonator; 1.7 overloads the quantizer at alpha 1.14, delay 0.60 Ts
 UNITS = 7  # DAC units per side
 
 RIN = 10.0e3
@@ -27,9 +27,15 @@ class UnrealisableLoop(ValueError):
 
 @dataclass(frozen=True)
 class Coefficients:
+    """Loop filter (k0*s^2 + k1*s + k2)/(s^2 + d1*s + g) with s in 1/Ts.
+
+    g is the resonator that places the NTF zeros in the band; d1 follows from
+    the element split (the resonator is fed from y, which carries the Rz path).
+    """
     k0: float
     k1: float
     k2: float
+    g: float = 0.0
 
     def discriminant(self):
         return self.k1**2 - 4.0 * self.k0 * self.k2
@@ -46,6 +52,7 @@ class Elements:
     r2: float
     rz: float
     ru2: float
+    rg: float = float("inf")  # resonator, v2 back into op-amp 1
     ts: float = TS
 
     @property
@@ -64,11 +71,16 @@ class Elements:
     def c(self):
         return UNITS * self.ts / (self.ru2 * self.c2)
 
+    @property
+    def gamma(self):
+        return self.rin / self.rg
+
     def coefficients(self):
         return Coefficients(
             k0=self.c * self.rho / self.b,
             k1=self.a * self.rho + self.c,
             k2=self.a * self.b,
+            g=self.gamma * self.a * self.b,
         )
 
 
@@ -98,50 +110,55 @@ def elements_from_coefficients(k, rin=RIN, c1=CNOM, c2=CNOM, ts=TS,
     else:
         raise ValueError(f"larger_to must be 'c' or 'a_rho', not {larger_to!r}")
 
+    if k.g < 0.0:
+        raise UnrealisableLoop(f"the resonator must be a negative feedback: {k}")
     a = ts / (rin * c1)
     b = k.k2 / a
     rho = a_rho / a
     r2 = ts / (b * c2)
+    rg = rin * k.k2 / k.g if k.g > 0.0 else float("inf")
     return Elements(rin=rin, c1=c1, c2=c2, r2=r2, rz=rho * r2,
-                    ru2=UNITS * ts / (c * c2), ts=ts)
+                    ru2=UNITS * ts / (c * c2), rg=rg, ts=ts)
 
 
 # CONTINUOUS-TIME LOOP
 
 @dataclass(frozen=True)
 class LoopModel:
-    """Loop in element form: x1' = a(u - v), x2' = b*x1 - c*v,
+    """Loop in element form: x1' = a(u - v - gamma*y), x2' = b*x1 - c*v,
     y = x2 + rho*x1 - (c*rho/b)*v, with time in Ts."""
     a: float
     b: float
     rho: float
     c: float
+    gamma: float = 0.0
 
     @classmethod
     def from_elements(cls, elements):
-        return cls(elements.a, elements.b, elements.rho, elements.c)
+        return cls(elements.a, elements.b, elements.rho, elements.c, elements.gamma)
 
     @classmethod
     def from_coefficients(cls, k, larger_to="c"):
-        e = elements_from_coefficients(k, larger_to=larger_to)
-        return cls(e.a, e.b, e.rho, e.c)
+        return cls.from_elements(elements_from_coefficients(k, larger_to=larger_to))
 
     def scaled(self, alpha1=1.0, alpha2=1.0):
         """Effective integrator gains: alpha1 scales a (C1), alpha2 scales b and c (C2)."""
-        return LoopModel(self.a * alpha1, self.b * alpha2, self.rho, self.c * alpha2)
+        return LoopModel(self.a * alpha1, self.b * alpha2, self.rho, self.c * alpha2,
+                         self.gamma)
 
     def coefficients(self):
-        return Coefficients(self.c * self.rho / self.b,
-                            self.a * self.rho + self.c, self.a * self.b)
+        return Coefficients(self.c * self.rho / self.b, self.a * self.rho + self.c,
+                            self.a * self.b, self.gamma * self.a * self.b)
 
     def matrices(self):
         """A, Bu, Bv, C, D of the CT filter (D acts on v)."""
-        a_matrix = np.array([[0.0, 0.0], [self.b, 0.0]])
+        k0 = self.c * self.rho / self.b
+        feedback = self.a * self.gamma
+        a_matrix = np.array([[-feedback * self.rho, -feedback], [self.b, 0.0]])
         b_u = np.array([self.a, 0.0])
-        b_v = np.array([-self.a, -self.c])
+        b_v = np.array([-self.a + feedback * k0, -self.c])
         c_row = np.array([self.rho, 1.0])
-        d_v = -self.c * self.rho / self.b
-        return a_matrix, b_u, b_v, c_row, d_v
+        return a_matrix, b_u, b_v, c_row, -k0
 
 
 def _integrals(a_matrix, t0, t1):
@@ -238,6 +255,9 @@ def noise_transfer(sampled):
 
 
 def ntf_from_coefficients(k, delay=DELAY):
+    """NTF of a target; with a resonator, of the split that the circuit uses."""
+    if k.g:
+        return noise_transfer(sample_loop(LoopModel.from_coefficients(k), delay))
     return noise_transfer(sample_loop(_CanonicalLoop(k), delay))
 
 
@@ -282,20 +302,28 @@ def ideal_sqnr_db(ntf, amplitude_dbfs=-3.0, band=BAND, fs=FS, levels=LEVELS):
 # SYNTHESIS
 
 def _from_split(x):
-    a_rho, c, k2 = x
-    return Coefficients(k0=a_rho * c / k2, k1=a_rho + c, k2=k2)
+    a_rho, c, k2 = x[:3]
+    g = x[3] if len(x) > 3 else 0.0
+    return Coefficients(k0=a_rho * c / k2, k1=a_rho + c, k2=k2, g=g)
 
 
 def synthesise(delay=DELAY, obg=OBG, band=BAND, fs=FS, levels=LEVELS,
-               start=(0.74, 0.89, 0.89)):
+               resonator=True, start=None):
     """Best SQNR loop with max|NTF| = obg among the realisable ones.
 
-    The search runs over (a*rho, c, k2), which covers exactly the set
-    k1^2 >= 4*k0*k2, so the only constraint left is the out-of-band gain.
+    The search runs over (a*rho, c, k2) and the resonator g, which covers
+    exactly the set k1^2 >= 4*k0*k2, so the only constraint left is the
+    out-of-band gain.  The larger of a*rho and c goes to c, as in the circuit.
     """
+    if start is None:
+        start = (0.40, 0.46, 0.40, 0.0086) if resonator else (0.74, 0.89, 0.89)
+
+    def target(x):
+        a_rho, c = sorted(x[:2])
+        return _from_split((a_rho, c, *x[2:]))
 
     def ntf(x):
-        return ntf_from_coefficients(_from_split(x), delay)
+        return ntf_from_coefficients(target(x), delay)
 
     def cost(x):
         h = ntf(x)
@@ -303,22 +331,26 @@ def synthesise(delay=DELAY, obg=OBG, band=BAND, fs=FS, levels=LEVELS,
             return 1e3
         return -ideal_sqnr_db(h, band=band, fs=fs, levels=levels)
 
+    bounds = [(0.05, 3.0)] * 3 + ([(0.0, 0.05)] if resonator else [])
     constraints = [{"type": "eq",
                     "fun": lambda x: ntf(x).out_of_band_gain(4096) - obg}]
     result = optimize.minimize(cost, np.asarray(start, float), method="SLSQP",
-                               constraints=constraints,
-                               bounds=[(0.05, 3.0)] * 3,
-                               options={"ftol": 1e-12, "maxiter": 300})
+                               constraints=constraints, bounds=bounds,
+                               options={"ftol": 1e-12, "maxiter": 400})
     # the gain maximum is taken on a grid, so SLSQP can stall near the
     # optimum; accept the point if it meets the gain and is stable
-    k = _from_split(result.x)
+    k = target(result.x)
     h = ntf_from_coefficients(k, delay)
     if not h.stable() or abs(h.out_of_band_gain(16384) - obg) > 1e-3:
         raise RuntimeError(f"loop synthesis did not converge: {result.message}")
     return k
 
 
+# The optimum is flat, so the optimiser's last digits move with the BLAS thread count;
+# the circuits are built to this rounding of it.
+DESIGN = Coefficients(k0=0.4594, k1=0.8609, k2=0.3976, g=0.00860)
+
 
 def design_elements():
     """Element values of the loop that the circuits are built to."""
-    return elements_from_coefficients(synthesise())
+    return elements_from_coefficients(DESIGN)

@@ -198,29 +198,40 @@ class BoxResult:
         return lines
 
 
+TONES = (0.2e6, 0.8e6, 1.4e6, 1.875e6, F_TEST, 2.0e6)  # in-band tones held to the overload condition
+PHASES = 3  # seeded tone phases per tone
+
+
 def box_check(model, corners, cycles=65536, overdrive_cycles=1024,
               settle_cycles=1024, levels_dbfs=(-1.0, -0.5, 0.0),
-              frequencies=(F_TEST, 0.2e6), seed=1):
+              frequencies=(F_TEST, 0.2e6), tones=TONES, phases=PHASES, seed=1):
     """Overload at -3 dBFS and recovery from overdrive, per corner.
 
+    Overload: a -3 dBFS tone at each of `tones`, each at `phases` seeded
+    phases, for `cycles` cycles; the counts and peaks are over all of them.
     Recovery: once the input falls back to -3 dBFS (same frequency, phase
     kept), the number of cycles until |x1|, |x2| and |y| stay for
     INSIDE_CYCLES cycles inside 1.02 times their peaks in a plain -3 dBFS
     run at the same corner and frequency.  A run that never settles within
-    settle_cycles counts as settle_cycles.  The first frequency is the one
-    held to the overload condition.
+    settle_cycles counts as settle_cycles.
     """
     low = 10.0**(-3.0 / 20.0)
     amps = 10.0**(np.asarray(levels_dbfs, float) / 20.0)
     count, per = len(corners), len(amps)
+    overloads = np.zeros(count, dtype=int)
+    peak_y = np.zeros(count)
+    for k, frequency in enumerate(tones):
+        for p in range(phases):
+            tone = run(model, corners, low, cycles, frequency=frequency,
+                       seed=seed + 100 * (k + 1) + p)
+            overloads += tone.overloads
+            np.maximum(peak_y, tone.peak_y, out=peak_y)
+
     recovery = np.zeros((count, len(frequencies) * per), dtype=int)
     peak = np.zeros((count, len(frequencies) * per))
-
     for k, frequency in enumerate(frequencies):
         reference = run(model, corners, low, cycles, frequency=frequency,
                         seed=seed + 2 * k)
-        if k == 0:
-            overloads, peak_y = reference.overloads, reference.peak_y
         envelope = np.column_stack([reference.peak_states, reference.peak_y])
         envelope *= ENVELOPE_MARGIN
 

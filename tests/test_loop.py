@@ -5,7 +5,7 @@ from kazrc import loop, modulator
 
 @pytest.fixture(scope="module")
 def target():
-    return loop.synthesise()
+    return loop.DESIGN
 
 
 @pytest.fixture(scope="module")
@@ -13,18 +13,35 @@ def model(target):
     return loop.LoopModel.from_coefficients(target)
 
 
-def test_synthesis_lands_near_the_constrained_optimum(target):
-    assert target.k0 == pytest.approx(0.6240, abs=2e-3)
-    assert target.k1 == pytest.approx(1.3123, abs=2e-3)
-    assert target.k2 == pytest.approx(0.6886, abs=2e-3)
+def test_design_is_the_constrained_optimum(target):
     assert target.realisable()
     ntf = loop.ntf_from_coefficients(target)
-    assert ntf.out_of_band_gain(16384) == pytest.approx(2.05, abs=1e-3)
-    assert loop.ideal_sqnr_db(ntf) == pytest.approx(64.5, abs=0.1)
+    assert ntf.stable()
+    assert ntf.out_of_band_gain(16384) == pytest.approx(1.65, abs=5e-3)
+    assert loop.ideal_sqnr_db(ntf) == pytest.approx(63.3, abs=0.1)
+    best = loop.synthesise()
+    assert loop.ideal_sqnr_db(loop.ntf_from_coefficients(best)) == pytest.approx(
+        loop.ideal_sqnr_db(ntf), abs=0.1)
+
+
+def test_resonator_puts_the_zeros_in_band(target):
+    zeros = np.roots(loop.ntf_from_coefficients(target).polynomials()[0])
+    inband = zeros[np.abs(zeros) > 0.5]
+    frequency = np.abs(np.angle(inband)) / (2.0 * np.pi) * loop.FS
+    assert len(inband) == 2
+    assert np.allclose(frequency, 1.18e6, rtol=0.02)
+    assert np.all(np.abs(inband) > 0.99)
+
+
+def test_resonator_is_worth_its_resistors():
+    plain = loop.synthesise(obg=1.65, resonator=False)
+    gain = (loop.ideal_sqnr_db(loop.ntf_from_coefficients(loop.DESIGN))
+            - loop.ideal_sqnr_db(loop.ntf_from_coefficients(plain)))
+    assert 3.0 < gain < 4.5
 
 
 def test_plan_gain_of_2_5_is_the_better_loop_on_paper():
-    k = loop.synthesise(obg=2.5)
+    k = loop.synthesise(obg=2.5, resonator=False)
     assert loop.ideal_sqnr_db(loop.ntf_from_coefficients(k)) == pytest.approx(66.9, abs=0.1)
 
 
@@ -37,15 +54,17 @@ def test_unconstrained_target_is_better_but_unrealisable():
 
 
 @pytest.mark.parametrize("larger_to", ["c", "a_rho"])
-def test_elements_rebuild_coefficients(larger_to):
-    k = loop.Coefficients(0.74, 1.63, 0.89)
+@pytest.mark.parametrize("g", [0.0, 0.0086])
+def test_elements_rebuild_coefficients(larger_to, g):
+    k = loop.Coefficients(0.74, 1.63, 0.89, g)
     elements = loop.elements_from_coefficients(k, larger_to=larger_to)
     rounded = loop.Elements(rin=elements.rin, c1=elements.c1, c2=elements.c2,
                             r2=round(elements.r2), rz=round(elements.rz),
-                            ru2=round(elements.ru2, -1))
+                            ru2=round(elements.ru2, -1), rg=round(elements.rg, -1))
     rebuilt = rounded.coefficients()
-    for got, want in zip((rebuilt.k0, rebuilt.k1, rebuilt.k2), (k.k0, k.k1, k.k2)):
-        assert got == pytest.approx(want, rel=1e-3)
+    for got, want in zip((rebuilt.k0, rebuilt.k1, rebuilt.k2, rebuilt.g),
+                         (k.k0, k.k1, k.k2, k.g)):
+        assert got == pytest.approx(want, rel=1e-3, abs=1e-12)
     assert elements.a == pytest.approx(12.5e-9 / (10e3 * 2.45e-12))
 
 
@@ -73,7 +92,8 @@ def test_plan_start_values_reproduced():
 
 @pytest.mark.parametrize("k", [loop.Coefficients(1.0, 1.0, 1.0),
                                loop.Coefficients(-0.1, 1.6, 0.9),
-                               loop.Coefficients(0.74, 1.62, 0.90)])
+                               loop.Coefficients(0.74, 1.62, 0.90),
+                               loop.Coefficients(0.46, 0.86, 0.40, -0.0086)])
 def test_unrealisable_targets_raise(k):
     with pytest.raises(loop.UnrealisableLoop):
         loop.elements_from_coefficients(k)
@@ -128,18 +148,20 @@ def test_behavioural_run_matches_fine_steps(model):
     phase = np.random.default_rng(5).uniform(0.0, 2.0 * np.pi, 1)[0]
     omega = 2.0 * np.pi * 1.9e6 * loop.TS
 
+    k0 = model.c * model.rho / model.b
     x1 = x2 = previous = 0.0
     codes = []
     dt = 1.0 / steps
     for n in range(cycles):
-        y = x2 + model.rho * x1 - model.c * model.rho / model.b * previous
+        y = x2 + model.rho * x1 - k0 * previous
         code, level = modulator.quantize(np.array([y]))
         codes.append(code[0])
         for j in range(steps):
             t = (j + 0.5) * dt
             v = previous if t < loop.DELAY else level[0]
             u = amplitude * np.sin(omega * (n + t) + phase)
-            dx1 = model.a * (u - v)
+            y_now = x2 + model.rho * x1 - k0 * v
+            dx1 = model.a * (u - v - model.gamma * y_now)
             x2 += (model.b * (x1 + 0.5 * dx1 * dt) - model.c * v) * dt
             x1 += dx1 * dt
         previous = level[0]
@@ -158,25 +180,33 @@ def test_sqnr_of_behavioural_run(model):
     run = modulator.run(model, [modulator.Corner()], 10**(-3 / 20), 16384,
                         noise_rms=0.0, keep_output=True)
     sqnr = spectrum.sndr_db(spectrum.levels_from_codes(run.output[0]), 1.9e6)
-    assert 63.5 < sqnr < 67.0
+    assert 61.5 < sqnr < 65.5
 
 
 # BOX
-# The plan's box (alpha 0.90 to 1.10, delay 0.47 to 0.60 Ts) widened on the low side to 0.80,
-# which a part calibrated cold and run hot can reach.
+# Calibrated at one temperature end and run at the other with the code frozen, the
+# resistors move 9.4% (alpha 0.91 or 1.09), and the calibration's own error adds up to
+# 6.2%: 0.85 to 1.16. The box reaches 0.80 and 1.20 for the op-amps' bandwidth and a margin.
+BOX_ALPHAS = (0.80, 0.85, 0.90, 1.0, 1.10, 1.16, 1.20)
+
 
 @pytest.fixture(scope="module")
 def box(model):
-    corners = modulator.box_corners(alphas=(0.80, 0.90, 1.10), delays=(0.47, 0.52, 0.60))
+    corners = modulator.box_corners(alphas=BOX_ALPHAS, delays=(0.47, 0.52, 0.60))
     return modulator.box_check(model, corners, cycles=65536)
 
 
 def test_box_corners_cover_modes_and_delays(box):
     labels = {(c.alpha1, c.alpha2, c.delay) for c in box.corners}
-    assert (0.9, 0.9, 0.47) in labels and (1.1, 1.1, 0.6) in labels
-    assert (0.9, 1.0, 0.6) in labels and (1.0, 1.1, 0.47) in labels
-    assert (0.8, 0.8, 0.52) in labels
-    assert len(box.corners) == 27
+    assert (0.85, 0.85, 0.47) in labels and (1.16, 1.16, 0.6) in labels
+    assert (0.8, 1.0, 0.6) in labels and (1.0, 1.2, 0.47) in labels
+    assert (1.2, 1.2, 0.6) in labels
+    assert len(box.corners) == 57
+
+
+def test_box_holds_several_tones_and_phases():
+    assert len(modulator.TONES) >= 5 and modulator.PHASES >= 3
+    assert min(modulator.TONES) <= 0.2e6 and max(modulator.TONES) >= 2.0e6
 
 
 def test_box_recovers_from_full_scale(box):
@@ -188,24 +218,31 @@ def test_box_converts_without_overload(box):
 
 
 def test_plan_loop_overloads_in_the_box():
-    hot = loop.LoopModel.from_coefficients(loop.synthesise(obg=2.5))
+    hot = loop.LoopModel.from_coefficients(loop.synthesise(obg=2.5, resonator=False))
     result = modulator.box_check(hot, [modulator.Corner(1.1, 1.1, 0.6)], cycles=16384)
     assert not result.converts().all()
 
 
+def test_first_cut_loop_overloads_when_run_cold():
+    # out-of-band gain 2.05 without the resonator, calibrated hot and run cold
+    first_cut = loop.LoopModel.from_coefficients(loop.synthesise(obg=2.05, resonator=False))
+    result = modulator.box_check(first_cut, [modulator.Corner(1.16, 1.16, 0.6)], cycles=16384)
+    assert not result.converts().all()
+
+
 def test_overload_count_sees_a_hot_loop(model):
-    hot = modulator.run(model, [modulator.Corner(1.3, 1.3, 0.6)], 10**(-3 / 20), 4096)
+    hot = modulator.run(model, [modulator.Corner(1.6, 1.6, 0.6)], 10**(-3 / 20), 4096)
     cool = modulator.run(model, [modulator.Corner(1.0, 1.0, 0.52)], 10**(-1 / 2), 4096)
     assert hot.overloads[0] > 10 * max(cool.overloads[0], 1)
 
 
 def test_unstable_loop_fails_recovery(model):
-    box = modulator.box_check(model, [modulator.Corner(1.4, 1.4, 0.6),
+    box = modulator.box_check(model, [modulator.Corner(1.9, 1.9, 0.6),
                                       modulator.Corner(1.0, 1.0, 0.52)],
                               cycles=2048, overdrive_cycles=256, settle_cycles=512)
     assert list(box.recovers()) == [False, True]
     box = modulator.box_check(model, [modulator.Corner(1.0, 1.0, 0.52),
-                                      modulator.Corner(1.4, 1.4, 0.6)],
+                                      modulator.Corner(1.9, 1.9, 0.6)],
                               cycles=2048, overdrive_cycles=256, settle_cycles=512)
     assert list(box.recovers()) == [True, False]
 
