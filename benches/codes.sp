@@ -43,7 +43,7 @@ r2n a2n i2n 50
 
 * INTEGRATORS AT THE CODE OF THE PASSIVE COPIES
 xi1 i1p i1n vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefp vrefp vrefp
-+ o1p o1n pc0 pc1 pc2 pc3 rst vcm ib1 vdd 0 o1p o1n cm1 cm1 int1
++ o1p o1n pc0 pc1 pc2 pc3 rst vcm ib1 vdd 0 o1p o1n cm1 cm1 o2p o2n int1
 xi2 i2p i2n vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefp vrefp vrefp
 + o2p o2n pc0 pc1 pc2 pc3 rst vcm ib2 vdd 0 o2p o2n cm2 cm2 int2
 

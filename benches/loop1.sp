@@ -40,7 +40,7 @@ Rsn insn inn 50
 
 * INTEGRATOR, LOOP BROKEN AT THE OP-AMP OUTPUTS
 Xi inp inn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefp vrefp vrefp
-+ outp outn c0 c1 c2 c3 rst vcm ib1 vdd 0 ap an cm1 cm1 int1
++ outp outn c0 c1 c2 c3 rst vcm ib1 vdd 0 ap an cm1 cm1 vg vg int1
 Vpp ap outp dc 0 ac 0
 Vpn an outn dc 0 ac 0
 Ipp 0 ap dc 0 ac 0

@@ -40,7 +40,7 @@ Rsn insn inn 50
 
 * FIRST INTEGRATOR, DAC UNITS AT 4 OF 7
 X1 inp inn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefp vrefp vrefp
-+ v1p v1n c0 c1 c2 c3 rst vcm ib1 vdd 0 v1p v1n cm1 cm1 int1
++ v1p v1n c0 c1 c2 c3 rst vcm ib1 vdd 0 v1p v1n cm1 cm1 vcm vcm int1
 
 * NEXT STAGE: INT2 INPUT RESISTORS INTO ITS VIRTUAL GROUND
 XLP1 v1p lp1 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}

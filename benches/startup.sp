@@ -30,7 +30,7 @@ Rin vcm inn 50
 
 * DAC UNITS HELD AT 4 OF 7
 X1 inp inn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefp vrefp vrefp
-+ v1p v1n c0 c1 c2 c3 rst vcm ib1s vdd 0 v1p v1n cm1 cm1 int1
++ v1p v1n c0 c1 c2 c3 rst vcm ib1s vdd 0 v1p v1n cm1 cm1 v2p v2n int1
 X2 v1p v1n vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefp vrefp vrefp
 + v2p v2n c0 c1 c2 c3 rst vcm ib2 vdd 0 v2p v2n cm2 cm2 int2
 

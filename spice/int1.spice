@@ -1,13 +1,16 @@
 * INT1 ELEMENTS
 .param int1_res_w = 1.41  $ 1.41 um poly, the width of every Rin-type unit, so the resistor ratios hold across the process
 .param int1_rin_l = 42.2  $ Rin = 10 kOhm unit, R_u is 7 in series
+.param int1_rg_w = 0.35  $ resonator: narrow poly, its 0.46 MOhm only sets the NTF zeros, so matching is no concern
+.param int1_rg_l = 50.68  $ 51.4 kOhm unit, Rg = 462 kOhm is 9 in series
 .param int1_c0_w = 29.55  $ C0 = 1.764 pF, square
 .param int1_rst_w = 8  $ native reset switch, well under 1 kOhm at ss_cold so the bank discharges in the reset time
 
 * The op-amp outputs (amp_p, amp_n) come out apart from the network side (outp, outn),
 * and the CM sense node (cms) apart from the error pair's gate (cmg). The level above
 * joins each pair, so a loop bench can break either loop outside the cell.
-.subckt int1 inp inn dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 outp outn code0 code1 code2 code3 rst vcm ibias vdd vss amp_p amp_n cms cmg
+* fbp, fbn take the second integrator's outputs for the resonator.
+.subckt int1 inp inn dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 outp outn code0 code1 code2 code3 rst vcm ibias vdd vss amp_p amp_n cms cmg fbp fbn
 
 * OP-AMP
 XOP sump sumn amp_p amp_n vcm ibias vdd vss cms cmg opamp
@@ -116,6 +119,27 @@ XRDN6_4 dn6_3 dn6_4 vss sky130_fd_pr__res_high_po W={int1_res_w} L={int1_rin_l}
 XRDN6_5 dn6_4 dn6_5 vss sky130_fd_pr__res_high_po W={int1_res_w} L={int1_rin_l}
 XRDN6_6 dn6_5 dn6_6 vss sky130_fd_pr__res_high_po W={int1_res_w} L={int1_rin_l}
 XRDN6_7 dn6_6 sump vss sky130_fd_pr__res_high_po W={int1_res_w} L={int1_rin_l}
+
+* RESONATOR
+* v2 enters like the DAC, so the loop filter gains a pair of in-band poles and the NTF its zeros
+XRGP_1 fbp rgp_1 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGP_2 rgp_1 rgp_2 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGP_3 rgp_2 rgp_3 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGP_4 rgp_3 rgp_4 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGP_5 rgp_4 rgp_5 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGP_6 rgp_5 rgp_6 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGP_7 rgp_6 rgp_7 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGP_8 rgp_7 rgp_8 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGP_9 rgp_8 sumn vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGN_1 fbn rgn_1 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGN_2 rgn_1 rgn_2 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGN_3 rgn_2 rgn_3 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGN_4 rgn_3 rgn_4 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGN_5 rgn_4 rgn_5 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGN_6 rgn_5 rgn_6 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGN_7 rgn_6 rgn_7 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGN_8 rgn_7 rgn_8 vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
+XRGN_9 rgn_8 sump vss sky130_fd_pr__res_high_po W={int1_rg_w} L={int1_rg_l}
 
 * CAPACITOR BANKS
 * bottom plate (c1) on the output, away from the summing node

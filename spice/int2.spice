@@ -1,8 +1,8 @@
 * INT2 ELEMENTS
 .param int2_res_w = 1.41  $ 1.41 um poly, the width of every Rin-type unit, so the resistor ratios hold across the process
-.param int2_r2_l = 4.27  $ 1.26 kOhm unit, R2 = 3.78 kOhm is 3 in series
-.param int2_rz_l = 3.84  $ 1.16 kOhm unit, Rz = 4.65 kOhm is 4 in series
-.param int2_ru2_l = 44.04  $ 10.4 kOhm unit, Ru2 = 52.1 kOhm is 5 in series
+.param int2_r2_l = 8.27  $ 2.18 kOhm unit, R2 = 6.55 kOhm is 3 in series
+.param int2_rz_l = 4.075  $ 1.22 kOhm unit, Rz = 4.87 kOhm is 4 in series
+.param int2_ru2_l = 63.18  $ 14.8 kOhm unit, Ru2 = 74.1 kOhm is 5 in series
 .param int2_c0_w = 29.55  $ C0 = 1.764 pF, square
 .param int2_rst_w = 8  $ native reset switch, well under 1 kOhm at ss_cold so the bank discharges in the reset time
 

@@ -25,7 +25,7 @@ xbias ib1 ib2 vdd vss bias
 
 * LOOP FILTER
 xint1 vinp vinn dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 v1p v1n
-+ code0 code1 code2 code3 rst vcm ib1 vdd vss v1p v1n cm1 cm1 int1
++ code0 code1 code2 code3 rst vcm ib1 vdd vss v1p v1n cm1 cm1 v2p v2n int1
 xint2 v1p v1n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 v2p v2n
 + code0 code1 code2 code3 rst vcm ib2 vdd vss v2p v2n cm2 cm2 int2
 
