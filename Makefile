@@ -10,7 +10,7 @@ CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
 LVS_NETLISTS := $(foreach c,$(CELLS),build/lvs/$(c).spice)
 
-.PHONY: all setup netlists logic stimulus test signoff check main clean
+.PHONY: all setup netlists logic stimulus layout test signoff check main clean
 
 all: netlists logic stimulus
 
@@ -46,6 +46,20 @@ build/stim/clock_tran.spice: kazrc/stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) -m kazrc.stimulus $@ --cycles 1200 --jitter-ps 5 --seed 2002
 
+# LAYOUT
+# Magic draws the first integrator from its script; the picture is for the docs.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1
+	@test -s $@
+
+doc/int1_layout.png: build/layout/int1.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
 # SET-UP, TESTS AND SIGN-OFF
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -54,7 +68,7 @@ setup:
 test: setup all
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
