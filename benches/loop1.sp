@@ -12,7 +12,7 @@ loop1: first integrator loop gain, differential and common mode
 Vdd vdd 0 {vdd}
 Vrefp vrefp 0 1.15
 Vrefn vrefn 0 0.65
-Vcm vcm 0 dc 0.9 ac 0
+Vcm vcm 0 0.9
 Vvg vg 0 0.9
 
 * BIAS
@@ -40,11 +40,15 @@ Rsn insn inn 50
 
 * INTEGRATOR, LOOP BROKEN AT THE OP-AMP OUTPUTS
 Xi inp inn vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefp vrefp vrefp
-+ outp outn c0 c1 c2 c3 rst vcm ib1 vdd 0 ap an cm1 cm1 int1
++ outp outn c0 c1 c2 c3 rst vcm ib1 vdd 0 ap an cm1s cm1g int1
 Vpp ap outp dc 0 ac 0
 Vpn an outn dc 0 ac 0
 Ipp 0 ap dc 0 ac 0
 Ipn 0 an dc 0 ac 0
+
+* CM LOOP BROKEN BETWEEN THE SENSE NODE AND THE ERROR PAIR'S GATE
+Vcp cm1s cm1g dc 0 ac 0
+Icp 0 cm1s dc 0 ac 0
 
 * NEXT STAGE: INT2 INPUT RESISTORS INTO ITS VIRTUAL GROUND
 XLP1 outp lp1 vss sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
@@ -57,7 +61,7 @@ Vss vss 0 0
 
 .control
 set num_threads=1
-save ap an vpp#branch vpn#branch
+save ap an vpp#branch vpn#branch cm1s vcp#branch
 op
 
 * differential, voltage then current injection
@@ -80,25 +84,29 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf when tdb=0 fall=last
 meas ac ph_ugf find tph when tdb=0 fall=last
-let pm_deg = 180 + ph_ugf
+let pm_deg = 180 - abs(ph_ugf - 360*floor((ph_ugf + 180)/360))
 let ugf_mhz = ugf/1e6
 print pm_deg ugf_mhz
 
-* common mode: the CMFB loop closes inside the op-amp, out of reach of a probe at
-* its pins, so it is taken from the response to the vcm reference, T = H/(1 - H).
-* This assumes both error-amp inputs act alike; against a probe inside the op-amp
-* it reads about 8 deg high at tt and 15 deg high at ss_hot.
+* common mode, voltage then current injection
 alter ipp acmag=0
 alter ipn acmag=0
-alter vcm acmag=1
+alter vcp acmag=1
 ac dec 40 1e3 3e9
-let h = (v(ap)+v(an))/2
-let tc = h/(1-h)
+let cvv = v(cm1s)
+let civ = i(vcp)
+alter vcp acmag=0
+alter icp acmag=1
+ac dec 40 1e3 3e9
+let cvi = v(cm1s)
+let cii = i(vcp)
+let tc = -1/(1-1/(2*(ac3.civ*cvi-ac3.cvv*cii)+ac3.cvv+cii))
 let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
+meas ac cm_gain_db find tcdb at=1e3
 meas ac cm_ugf when tcdb=0 fall=last
 meas ac cm_ph_ugf find tcph when tcdb=0 fall=last
-let cm_pm_deg = 180 + cm_ph_ugf
+let cm_pm_deg = 180 - abs(cm_ph_ugf - 360*floor((cm_ph_ugf + 180)/360))
 let cm_ugf_mhz = cm_ugf/1e6
 print cm_pm_deg cm_ugf_mhz
 .endc
