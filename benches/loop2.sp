@@ -80,11 +80,13 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf when tdb=0 fall=last
 meas ac ph_ugf find tph when tdb=0 fall=last
+* The unwrapped phase can sit a turn away, so it is wrapped to +-180 deg first.
 let pm_deg = 180 - abs(ph_ugf - 360*floor((ph_ugf + 180)/360))
 let ugf_mhz = ugf/1e6
 print pm_deg ugf_mhz
 
 * common mode, voltage then current injection
+* The CM loop passes only from the sense node to the error pair's gate, so it is broken there.
 alter ipp acmag=0
 alter ipn acmag=0
 alter vcp acmag=1

@@ -88,3 +88,42 @@ Every deck first carried its own ``.temp 27`` for work runs, and that line came 
 sign-off header's corner temperature, so the ss_cold, ss_hot and ff_hot runs of a first
 full sign-off run were simulated at 27 C. The sign-off tool flagged it, that run was thrown
 away, and the decks now take their temperature from the header alone.
+
+Op-amp tails in triode
+----------------------
+
+With the summing nodes at 0.9 V, the input pair's source sits only 0.22 to 0.33 V above
+vss, and the first cut's mirrors ran at W/L 4 per 50 µA. Its tail XMT and error-amplifier
+tail XME0 were in triode at every corner (Vds − Vdsat −0.07 and −0.13 V at ff_hot, work
+runs of the headroom bench on the schematic). Every NMOS mirror now runs at W/L 20 per
+50 µA (MB0 20/1, MT 120/1, ME0 40/1, M6 200/1), and the error pair is 40/0.5 so that its
+source sits higher. The headroom bench reads at least 0.113 V (the tail at ss_cold).
+
+CMFB margin read from the vcm response
+--------------------------------------
+
+The loop benches took the CM margin as H/(1 − H) from the response to vcm, which holds only
+if vcm and the sensed common mode enter the error pair alike. On the first cut a return
+ratio broken between cms and cmg read 44.9° at ff_hot, code 15, where the old bench printed
+58.3°. Both loop benches now take a Tian return ratio at that break, and wrap the phase to
+±180° before the margin is taken, because the unwrapped phase of the first cut sat a turn
+away.
+
+CM crossover on the error-node pole
+-----------------------------------
+
+Once the tail was saturated, the open CM loop's phase no longer rose between 1 and 10 MHz,
+but the wider loads (120/0.5 at three times a 40/0.5 diode) put about 1.3 pF on ea, a pole
+near 70 MHz under a CM crossover of 110 to 180 MHz. pm_cmfb1 read 26° at ff_hot (work run,
+schematic). The loads are now 60/0.5 against a 20/0.5 diode, and three RS units with CS3
+to vcm sense 0.4 of the output common mode, which brings the crossover to 67 to 119 MHz.
+
+Reset-mode latch with the outputs low
+-------------------------------------
+
+With reset on, each summing node is shorted to an output, so with both outputs low the
+input pair is off. A load with a fixed share outside the CMFB latched there on every ramp,
+and the all-CMFB load still latched on the 100 µs ramp at tt (output common modes at 42
+and 11 mV, startup bench work run, schematic), because the loads' leakage held x1 at vdd.
+A 5 µA bleed from each x1 node to vss now turns M5 on, and both ramps settle at every
+corner.
