@@ -122,8 +122,8 @@ Reset-mode latch with the outputs low
 -------------------------------------
 
 With reset on, each summing node is shorted to an output, so with both outputs low the
-input pair is off. A load with a fixed share outside the CMFB latched there on every ramp,
-and the all-CMFB load still latched on the 100 µs ramp at tt (output common modes at 42
+input pair is off. A load with a fixed share outside the CMFB latched there, with the output
+common modes at 37 to 39 mV at tt and ff_hot, and the all-CMFB load still latched on the 100 µs ramp at tt (output common modes at 42
 and 11 mV, startup bench work run, schematic), because the loads' leakage held x1 at vdd.
 A 5 µA bleed from each x1 node to vss now turns M5 on, and both ramps settle at every
 corner.
