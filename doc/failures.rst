@@ -127,3 +127,40 @@ common modes at 37 to 39 mV at tt and ff_hot, and the all-CMFB load still latche
 and 11 mV, startup bench work run, schematic), because the loads' leakage held x1 at vdd.
 A 5 µA bleed from each x1 node to vss now turns M5 on, and both ramps settle at every
 corner.
+
+Resistor units placed by their corner
+-------------------------------------
+
+The first drawing of int1 placed each generator cell with Magic's `getcell`, which puts the
+cell's lower-left corner, not its origin, on the given point. Every unit landed 0.7 µm right
+and 23 µm high of its wiring, and the extraction showed the 126 units with two ends each and
+no chain. The script now places each cell by its origin (`getcell cell child 0 0`).
+
+MIM units too close to the bit buses
+------------------------------------
+
+Magic's rules keep a MIM capacitor 1.34 µm from any metal3 that is not its own bottom plate
+(capm.11), and metal4 0.4 µm from a metal4 shape wider than 3 µm (met4.5b). The bit buses of
+the capacitor array ran 1.0 µm outside the outer units, and two routing tracks 0.3 µm from
+the strapped bit-3 rows. The buses now sit 1.7 µm out and the tracks 0.45 µm from the plates.
+
+Op-amp n-well left floating
+---------------------------
+
+The first extraction that ran through LVS found the six p-channel bodies of the op-amp on a
+net of their own. The vdd source strap ended 0.14 µm short of the vias that tie it to the
+n-tap strip, so the well had no tie. The strap now runs over both vias.
+
+Summing nodes stopped above the input pair
+------------------------------------------
+
+The summing-node lines on metal4 ended at the switch row, 34 µm above the gate contacts of the
+input pair, so LVS found sump and sumn without the op-amp's gates. They now run down to the
+input row.
+
+Input-stage sinks drawn at 5 µm
+-------------------------------
+
+MLP and MLN were drawn with the 5 µm fingers of the rest of their row, where the op-amp's
+schematic has 2 µm. LVS reported the size. They are now 2 µm generator cells raised by 1 µm,
+so their drains meet the row's x1 tracks, with their sources strapped down to the vss line.
