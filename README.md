@@ -112,8 +112,8 @@ carries that uncertainty.
 `benches/tran_post.py` (schematic, transistors, Hann window over the raw record, so the
 tone's own skirt shows beside it).
 
-Rows on the model (sndr, agreement, jitter_prediction and the stretch rows), the logic rows
-and the layout are not built yet; they stand in `signoff/pending`.
+Rows on the model (sndr, agreement, jitter_prediction and the stretch rows) and the logic rows
+are not built yet; they stand in `signoff/pending`.
 
 ### Run time
 
@@ -140,11 +140,52 @@ over the 30-minute aim and the 200 CPU minutes that would keep a two-core machin
 hours, because each whole-IP cycle costs about 1.7 s in ngspice with the kit's models.
 
 
+## First integrator layout
+
+int1 is drawn by `layout/int1.tcl`, a Magic script on the kit's tech. The unit devices come
+from the kit's device generators and the wiring is painted by the script; `make layout` writes
+`build/layout/int1.gds`. The cell is int1 itself, 143 × 330 µm (47,107 µm²), with every port of
+`spice/int1.spice` labelled on metal in the top cell. The loop break ports (amp_p, amp_n apart
+from outp, outn, and cms apart from cmg) are joined by the level above.
+
+- Input and DAC resistors: 18 columns by 7 rows of Rin-type units (1.41 × 42.2 µm). Each DAC
+  column is one R_u of seven units in series, and the dp and dn columns of each DAC element
+  are mirrored about the centre, so every element has its centroid in the middle of the array.
+  Rin p and n take the middle row of the two centre columns. The other 12 places of those
+  columns and the two outer columns are shorted dummies on vss.
+- Resonator resistors: 9 + 9 narrow units (0.35 × 50.68 µm), three folded columns of three per
+  side, with a dummy column at each end.
+- Capacitors: each side's C0 and its 15 bank units share one metal3 bottom plate (the output),
+  two rows of units above C0 and two below. Each bit's units are paired with their point
+  mirror about C0's centre, and the spare place of bit 0 holds a shorted dummy. The n side
+  mirrors the p side about the centre line, where both summing nodes run down on metal4.
+- Switches: the bank and reset switches of both sides in one row under the capacitors, with
+  the code and reset lines across.
+- Op-amp: a p-channel row in one n-well, the input and error pairs, the tail row, and the output
+  sinks split in halves and cross-coupled over two rows. The Miller capacitors sit above the
+  rows and the CM sense network below.
+
+`signoff run signoff/int1.toml` (extracted layout, capacitance only, 1614 fF of wiring) finds
+no DRC error in the kit's KLayout deck or Magic's rules, matches 187 devices and 33 ports in
+LVS, and reads pm_int1 on the extraction:
+
+| Code | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0 | 75.7° | 74.4° | 78.9° | 69.0° |
+| 15 | 69.6° | 68.0° | 73.3° | 62.9° |
+
+The same loop1 bench on the schematic reads 78.3° and 72.7° at tt. In `signoff/kazrc.toml`
+int1 runs as its extraction: `signoff sim signoff/kazrc.toml noise --corner tt` reads
+51.3 µVrms at 125 C on it, against 51.2 µVrms on the schematic. The planted fault
+`tests/faults/dac_unit_wrong_sum.patch` lands the dp6 column on sump, and LVS catches it.
+
+`doc/int1_layout.png` is the GDS that `make layout` writes, drawn by `make doc/int1_layout.png`.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine: only a run whose
 last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog,
-xschem and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
+xschem, Magic and KLayout, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
 
     make main     # the whole IP converting a -3 dBFS, 1.9 MHz sine at tt on transistors: SNDR and build/spectrum.png
     make check    # install, build, pytest, signoff run on every configuration, then signoff/pending
@@ -157,9 +198,10 @@ xschem and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
 |---|---|
 | cells/ | xschem leaf cells: opamp, bias, capbank, strongarm, strongarm_det, ladder, dacunit, clkbuf, replica |
 | spice/ | hand-written upper levels: int1, int2, quantizer, dac, caldet, kazrc |
+| layout/ | the Magic script that draws int1, and the script of its picture |
 | rtl/ | calsar.sv |
 | benches/ | ngspice decks, their post scripts and the jitter command bench |
 | kazrc/ | loop and jitter analysis, SNDR, RC and invariant measurement, sinc2, bench stimulus |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| signoff/ | the locked limits, the sign-off configurations and the pending list |
 | doc/ | design review table, design failures, plots |
