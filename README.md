@@ -144,7 +144,7 @@ hours, because each whole-IP cycle costs about 1.7 s in ngspice with the kit's m
 
 int1 is drawn by `layout/int1.tcl`, a Magic script on the kit's tech. The unit devices come
 from the kit's device generators and the wiring is painted by the script; `make layout` writes
-`build/layout/int1.gds`. The cell is int1 itself, 143 × 330 µm (47,107 µm²), with every port of
+`build/layout/int1.gds`. The cell is int1 itself, 138.9 × 339.1 µm (47,107 µm²), with every port of
 `spice/int1.spice` labelled on metal in the top cell. The loop break ports (amp_p, amp_n apart
 from outp, outn, and cms apart from cmg) are joined by the level above.
 
