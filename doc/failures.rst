@@ -88,3 +88,79 @@ Every deck first carried its own ``.temp 27`` for work runs, and that line came 
 sign-off header's corner temperature, so the ss_cold, ss_hot and ff_hot runs of a first
 full sign-off run were simulated at 27 C. The sign-off tool flagged it, that run was thrown
 away, and the decks now take their temperature from the header alone.
+
+Op-amp tails in triode
+----------------------
+
+With the summing nodes at 0.9 V, the input pair's source sits only 0.22 to 0.33 V above
+vss, and the first cut's mirrors ran at W/L 4 per 50 µA. Its tail XMT and error-amplifier
+tail XME0 were in triode at every corner (Vds − Vdsat −0.07 and −0.13 V at ff_hot, work
+runs of the headroom bench on the schematic). Every NMOS mirror now runs at W/L 20 per
+50 µA (MB0 20/1, MT 120/1, ME0 40/1, M6 200/1), and the error pair is 40/0.5 so that its
+source sits higher. The headroom bench reads at least 0.113 V (the tail at ss_cold).
+
+CMFB margin read from the vcm response
+--------------------------------------
+
+The loop benches took the CM margin as H/(1 − H) from the response to vcm, which holds only
+if vcm and the sensed common mode enter the error pair alike. On the first cut a return
+ratio broken between cms and cmg read 44.9° at ff_hot, code 15, where the old bench printed
+58.3°. Both loop benches now take a Tian return ratio at that break, and wrap the phase to
+±180° before the margin is taken, because the unwrapped phase of the first cut sat a turn
+away.
+
+CM crossover on the error-node pole
+-----------------------------------
+
+Once the tail was saturated, the open CM loop's phase no longer rose between 1 and 10 MHz,
+but the wider loads (120/0.5 at three times a 40/0.5 diode) put about 1.3 pF on ea, a pole
+near 70 MHz under a CM crossover of 110 to 180 MHz. pm_cmfb1 read 26° at ff_hot (work run,
+schematic). The loads are now 60/0.5 against a 20/0.5 diode, and three RS units with CS3
+to vcm sense 0.4 of the output common mode, which brings the crossover to 67 to 119 MHz.
+
+Reset-mode latch with the outputs low
+-------------------------------------
+
+With reset on, each summing node is shorted to an output, so with both outputs low the
+input pair is off. A load with a fixed share outside the CMFB latched there, with the output
+common modes at 37 to 39 mV at tt and ff_hot, and the all-CMFB load still latched on the 100 µs ramp at tt (output common modes at 42
+and 11 mV, startup bench work run, schematic), because the loads' leakage held x1 at vdd.
+A 5 µA bleed from each x1 node to vss now turns M5 on, and both ramps settle at every
+corner.
+
+Resistor units placed by their corner
+-------------------------------------
+
+The first drawing of int1 placed each generator cell with Magic's `getcell`, which puts the
+cell's lower-left corner, not its origin, on the given point. Every unit landed 0.7 µm right
+and 23 µm high of its wiring, and the extraction showed the 126 units with two ends each and
+no chain. The script now places each cell by its origin (`getcell cell child 0 0`).
+
+MIM units too close to the bit buses
+------------------------------------
+
+Magic's rules keep a MIM capacitor 1.34 µm from any metal3 that is not its own bottom plate
+(capm.11), and metal4 0.4 µm from a metal4 shape wider than 3 µm (met4.5b). The bit buses of
+the capacitor array ran 1.0 µm outside the outer units, and two routing tracks 0.3 µm from
+the strapped bit-3 rows. The buses now sit 1.7 µm out and the tracks 0.45 µm from the plates.
+
+Op-amp n-well left floating
+---------------------------
+
+The first extraction that ran through LVS found the six p-channel bodies of the op-amp on a
+net of their own. The vdd source strap ended 0.14 µm short of the vias that tie it to the
+n-tap strip, so the well had no tie. The strap now runs over both vias.
+
+Summing nodes stopped above the input pair
+------------------------------------------
+
+The summing-node lines on metal4 ended at the switch row, 34 µm above the gate contacts of the
+input pair, so LVS found sump and sumn without the op-amp's gates. They now run down to the
+input row.
+
+Input-stage sinks drawn at 5 µm
+-------------------------------
+
+MLP and MLN were drawn with the 5 µm fingers of the rest of their row, where the op-amp's
+schematic has 2 µm. LVS reported the size. They are now 2 µm generator cells raised by 1 µm,
+so their drains meet the row's x1 tracks, with their sources strapped down to the vss line.
