@@ -50,13 +50,42 @@ Vs2n s2n vcm dc 0 ac 0.5 180
 
 * FIRST INTEGRATOR, LOADED BY INT2 INPUT RESISTORS INTO A VIRTUAL GROUND
 X1 i1p i1n vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefp vrefp vrefp
-+ v1p v1n c0 c1 c2 c3 rst vcm ib1 vdd 0 v1p v1n cm1 cm1 int1
++ v1p v1n c0 c1 c2 c3 rst vcm ib1 vdd 0 v1p v1n cm1 cm1 v2p v2n int1
 XLP1 v1p lp1 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
 XLP2 lp1 lp2 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
 XLP3 lp2 vcm 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
 XLN1 v1n ln1 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
 XLN2 ln1 ln2 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
 XLN3 ln2 vcm 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
+
+* OP-AMP 1 AT ITS DC OPERATING POINT
+* int1 is simulated as its extraction, whose devices carry no schematic names, so op-amp 1's
+* margins are read on a copy of the op-amp cell in int1's DC network: Rin from the servoed
+* input, the seven DAC resistors in parallel (one Rin-type unit from their mean level), and
+* Rg from the common mode. Its bias is a second copy of the bias cell.
+Xbias1 ib1s ib2s vdd 0 bias
+Vdum1 ib2s dum1 0
+Xdum1 dum1 dum1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+E3err e3 0 v3p v3n 1
+R3sv e3 e3f 1e9
+C3sv e3f 0 1
+E3p in3p vcm e3f 0 -500
+E3n in3n vcm e3f 0 500
+XR3P in3p s3p 0 sky130_fd_pr__res_high_po W={int1_res_w} L={int1_rin_l}
+XR3N in3n s3n 0 sky130_fd_pr__res_high_po W={int1_res_w} L={int1_rin_l}
+Vd3p d3p 0 {(4*1.15+3*0.65)/7}
+Vd3n d3n 0 {(3*1.15+4*0.65)/7}
+XD3P d3p s3n 0 sky130_fd_pr__res_high_po W={int1_res_w} L={int1_rin_l}
+XD3N d3n s3p 0 sky130_fd_pr__res_high_po W={int1_res_w} L={int1_rin_l}
+XG3P vcm s3n 0 sky130_fd_pr__res_high_po W={int1_rg_w} L={9*int1_rg_l}
+XG3N vcm s3p 0 sky130_fd_pr__res_high_po W={int1_rg_w} L={9*int1_rg_l}
+X3 s3p s3n v3p v3n vcm ib1s vdd 0 cm3 cm3 opamp
+XL3P1 v3p l3p1 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
+XL3P2 l3p1 l3p2 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
+XL3P3 l3p2 vcm 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
+XL3N1 v3n l3n1 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
+XL3N2 l3n1 l3n2 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
+XL3N3 l3n2 vcm 0 sky130_fd_pr__res_high_po W={int2_res_w} L={int2_r2_l}
 
 * SECOND INTEGRATOR
 X2 in2p in2n vrefp vrefp vrefp vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefp vrefp vrefp
@@ -72,10 +101,10 @@ set nmos = ( xmt xme0 xm6p xm6n xmlp xmln )
 set pmos = ( xm3p xm3n )
 let worst = 10
 set worst_device = none
-foreach amp x1 x2
+foreach amp x3 x2.xop
   foreach dev $nmos
-    let vds = @m.{$amp}.xop.{$dev}.msky130_fd_pr__nfet_01v8[vds]
-    let vdsat = @m.{$amp}.xop.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    let vds = @m.{$amp}.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat = @m.{$amp}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
     let margin = abs(vds) - abs(vdsat)
     echo "{$amp}.{$dev} vds $&vds vdsat $&vdsat margin $&margin"
     if margin < worst
@@ -84,8 +113,8 @@ foreach amp x1 x2
     end
   end
   foreach dev $pmos
-    let vds = @m.{$amp}.xop.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
-    let vdsat = @m.{$amp}.xop.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let vds = @m.{$amp}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
+    let vdsat = @m.{$amp}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
     let margin = abs(vds) - abs(vdsat)
     echo "{$amp}.{$dev} vds $&vds vdsat $&vdsat margin $&margin"
     if margin < worst

@@ -14,7 +14,7 @@ FS = 1.0 / TS
 BAND = 2.0e6
 LEVELS = 8
 DELAY = 0.52
-OBG = 1.65  # with the resonator; 1.7 overloads the quantizer at alpha 1.14, delay 0.60 Ts
+OBG = 1.75  # with the resonator; 1.85 overloads the quantizer at alpha 1.16, delay 0.65 Ts
 UNITS = 7  # DAC units per side
 
 RIN = 10.0e3
@@ -316,7 +316,7 @@ def synthesise(delay=DELAY, obg=OBG, band=BAND, fs=FS, levels=LEVELS,
     out-of-band gain.  The larger of a*rho and c goes to c, as in the circuit.
     """
     if start is None:
-        start = (0.40, 0.46, 0.40, 0.0086) if resonator else (0.74, 0.89, 0.89)
+        start = (0.49, 0.50, 0.48, 0.0085) if resonator else (0.74, 0.89, 0.89)
 
     def target(x):
         a_rho, c = sorted(x[:2])
@@ -348,7 +348,7 @@ def synthesise(delay=DELAY, obg=OBG, band=BAND, fs=FS, levels=LEVELS,
 
 # The optimum is flat, so the optimiser's last digits move with the BLAS thread count;
 # the circuits are built to this rounding of it.
-DESIGN = Coefficients(k0=0.4594, k1=0.8609, k2=0.3976, g=0.00860)
+DESIGN = Coefficients(k0=0.5073, k1=0.9917, k2=0.4846, g=0.00847)
 
 
 def design_elements():

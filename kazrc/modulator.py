@@ -82,7 +82,7 @@ class RunResult:
 
 def run(model, corners, amplitudes, cycles, frequency=F_TEST, seed=1,
         noise_rms=NOISE_RMS, switch_cycle=None, amplitude_after=None,
-        envelope=None, keep_output=False):
+        envelope=None, keep_output=False, steady_after=0):
     """Run one modulator per corner and amplitude (paired elementwise).
 
     At switch_cycle the sine amplitude falls to amplitude_after (phase kept).
@@ -126,9 +126,10 @@ def run(model, corners, amplitudes, cycles, frequency=F_TEST, seed=1,
             output[:, n] = d
 
         magnitude = np.abs(y)
-        np.maximum(peak_y, magnitude, out=peak_y)
-        np.maximum(peak_states, np.abs(state[:, :2]), out=peak_states)
-        overloads += magnitude > OVERLOAD
+        if n >= steady_after:
+            np.maximum(peak_y, magnitude, out=peak_y)
+            np.maximum(peak_states, np.abs(state[:, :2]), out=peak_states)
+            overloads += magnitude > OVERLOAD
         if envelope is not None:
             outside = ((np.abs(state[:, 0]) > envelope[:, 0])
                        | (np.abs(state[:, 1]) > envelope[:, 1])
@@ -170,9 +171,9 @@ class BoxResult:
     corners: list
     overload_cycles: np.ndarray  # per corner, -3 dBFS run
     peak_y: np.ndarray
-    recovery: np.ndarray  # (corners, amplitudes) cycles to recover, -1 never left
-    peak_overdrive: np.ndarray  # (corners, amplitudes) peak |x| during overdrive
-    amplitudes: tuple  # (frequency, amplitude) per column
+    recovery: np.ndarray  # (corners, columns) cycles to settle after release or overdrive
+    peak_overdrive: np.ndarray  # (corners, columns) peak |x| of that run
+    amplitudes: tuple  # (frequency, amplitude, release or overdrive) per column
     cycles: int
 
     def converts(self):
@@ -191,28 +192,32 @@ class BoxResult:
             if self.overload_cycles[i]:
                 lines.append(f"{c.label()}: {self.overload_cycles[i]} overload cycles "
                              f"at -3 dBFS, peak |y| {self.peak_y[i]:.3f}")
-            for j, (f, a) in enumerate(self.amplitudes):
+            for j, (f, a, kind) in enumerate(self.amplitudes):
                 if self.recovery[i, j] > RECOVERY_CYCLES or self.peak_overdrive[i, j] >= 1e3:
-                    lines.append(f"{c.label()}: {20 * np.log10(a):+.1f} dBFS at "
-                                 f"{f / 1e6:.2f} MHz recovers in {self.recovery[i, j]} cycles")
+                    lines.append(f"{c.label()}: {kind} at {20 * np.log10(a):+.1f} dBFS, "
+                                 f"{f / 1e6:.2f} MHz, settles in {self.recovery[i, j]} cycles")
         return lines
 
 
 TONES = (0.2e6, 0.8e6, 1.4e6, 1.875e6, F_TEST, 2.0e6)  # in-band tones held to the overload condition
 PHASES = 3  # seeded tone phases per tone
+STEADY_AFTER = 256  # overload counts from here; the release before it is held to the recovery limit
 
 
 def box_check(model, corners, cycles=65536, overdrive_cycles=1024,
               settle_cycles=1024, levels_dbfs=(-1.0, -0.5, 0.0),
               frequencies=(F_TEST, 0.2e6), tones=TONES, phases=PHASES, seed=1):
-    """Overload at -3 dBFS and recovery from overdrive, per corner.
+    """Overload at -3 dBFS, release and recovery from overdrive, per corner.
 
     Overload: a -3 dBFS tone at each of `tones`, each at `phases` seeded
-    phases, for `cycles` cycles; the counts and peaks are over all of them.
-    Recovery: once the input falls back to -3 dBFS (same frequency, phase
-    kept), the number of cycles until |x1|, |x2| and |y| stay for
-    INSIDE_CYCLES cycles inside 1.02 times their peaks in a plain -3 dBFS
-    run at the same corner and frequency.  A run that never settles within
+    phases, for `cycles` cycles from zero state; the counts and peaks are
+    over all of them, from cycle STEADY_AFTER on.
+    Release and recovery: the number of cycles until |x1|, |x2| and |y| stay
+    for INSIDE_CYCLES cycles inside 1.02 times their steady peaks over every
+    -3 dBFS tone run at the same corner, counted from the start of a
+    -3 dBFS run from zero state (release, as when the integrators' resets
+    open with the input present) and from the end of an overdrive at each of
+    `levels_dbfs` (recovery, phase kept).  A run that never settles within
     settle_cycles counts as settle_cycles.
     """
     low = 10.0**(-3.0 / 20.0)
@@ -220,20 +225,29 @@ def box_check(model, corners, cycles=65536, overdrive_cycles=1024,
     count, per = len(corners), len(amps)
     overloads = np.zeros(count, dtype=int)
     peak_y = np.zeros(count)
+    peak_states = np.zeros((count, 2))
     for k, frequency in enumerate(tones):
         for p in range(phases):
             tone = run(model, corners, low, cycles, frequency=frequency,
-                       seed=seed + 100 * (k + 1) + p)
+                       seed=seed + 100 * (k + 1) + p, steady_after=STEADY_AFTER)
             overloads += tone.overloads
             np.maximum(peak_y, tone.peak_y, out=peak_y)
+            np.maximum(peak_states, tone.peak_states, out=peak_states)
+    # the steady envelope is the largest seen over every tone and phase, because the
+    # peak of one run is a rare event that another run at another phase can exceed
+    envelope = np.column_stack([peak_states, peak_y]) * ENVELOPE_MARGIN
 
-    recovery = np.zeros((count, len(frequencies) * per), dtype=int)
-    peak = np.zeros((count, len(frequencies) * per))
+    width = len(frequencies) * (per + 1)
+    recovery = np.zeros((count, width), dtype=int)
+    peak = np.zeros((count, width))
+    labels = []
     for k, frequency in enumerate(frequencies):
-        reference = run(model, corners, low, cycles, frequency=frequency,
-                        seed=seed + 2 * k)
-        envelope = np.column_stack([reference.peak_states, reference.peak_y])
-        envelope *= ENVELOPE_MARGIN
+        column = k * (per + 1)
+        release = run(model, corners, low, settle_cycles, frequency=frequency,
+                      seed=seed + 2 * k + 1, envelope=envelope)
+        recovery[:, column] = np.where(release.settled < 0, settle_cycles, release.settled)
+        peak[:, column] = release.peak_states.max(axis=1)
+        labels.append((frequency, low, "release"))
 
         batch = [c for c in corners for _ in amps]
         result = run(model, batch, np.tile(amps, count),
@@ -243,12 +257,12 @@ def box_check(model, corners, cycles=65536, overdrive_cycles=1024,
                      envelope=np.repeat(envelope, per, axis=0))
         cycles_to = np.where(result.settled < 0, settle_cycles,
                              result.settled - overdrive_cycles)
-        columns = slice(k * per, (k + 1) * per)
+        columns = slice(column + 1, column + 1 + per)
         recovery[:, columns] = cycles_to.reshape(count, per)
         peak[:, columns] = result.peak_states.max(axis=1).reshape(count, per)
+        labels.extend((frequency, a, "overdrive") for a in amps)
 
-    labels = tuple((f, a) for f in frequencies for a in amps)
-    return BoxResult(corners, overloads, peak_y, recovery, peak, labels, cycles)
+    return BoxResult(corners, overloads, peak_y, recovery, peak, tuple(labels), cycles)
 
 
 def alpha_range(model, alphas, delays, modes=ALPHA_MODES, cycles=65536,

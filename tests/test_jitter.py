@@ -12,7 +12,7 @@ def ntf():
 def test_psi_eigen_matches_direct_sum(ntf):
     eigen, direct = jitter.psi_eigen(ntf), jitter.psi_direct(ntf)
     assert abs(eigen - direct) / direct < 1e-3
-    assert eigen == pytest.approx(2.54, abs=0.05)
+    assert eigen == pytest.approx(2.89, abs=0.05)
 
 
 def test_psi_of_a_known_ntf():
@@ -56,13 +56,13 @@ def test_snr_uses_half_a_squared():
 def test_snr_at_the_three_jitters(ntf):
     psi = jitter.psi_eigen(ntf)
     snr = [jitter.jitter_snr_db(s, psi) for s in jitter.SIGMAS]
-    assert snr == pytest.approx([88.91, 76.87, 56.87], abs=0.05)
+    assert snr == pytest.approx([88.44, 76.40, 56.40], abs=0.05)
 
 
 def test_loop_term_dominates_at_80mhz(ntf):
     psi = jitter.psi_eigen(ntf)
     ratio = jitter.loop_term(psi) / jitter.signal_term()
-    assert 5.5 < ratio < 7.0
+    assert 6.5 < ratio < 7.5
 
 
 def test_other_noise_adds():

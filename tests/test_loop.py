@@ -17,8 +17,8 @@ def test_design_is_the_constrained_optimum(target):
     assert target.realisable()
     ntf = loop.ntf_from_coefficients(target)
     assert ntf.stable()
-    assert ntf.out_of_band_gain(16384) == pytest.approx(1.65, abs=5e-3)
-    assert loop.ideal_sqnr_db(ntf) == pytest.approx(63.3, abs=0.1)
+    assert ntf.out_of_band_gain(16384) == pytest.approx(1.75, abs=5e-3)
+    assert loop.ideal_sqnr_db(ntf) == pytest.approx(65.0, abs=0.1)
     best = loop.synthesise()
     assert loop.ideal_sqnr_db(loop.ntf_from_coefficients(best)) == pytest.approx(
         loop.ideal_sqnr_db(ntf), abs=0.1)
@@ -29,12 +29,12 @@ def test_resonator_puts_the_zeros_in_band(target):
     inband = zeros[np.abs(zeros) > 0.5]
     frequency = np.abs(np.angle(inband)) / (2.0 * np.pi) * loop.FS
     assert len(inband) == 2
-    assert np.allclose(frequency, 1.18e6, rtol=0.02)
+    assert np.allclose(frequency, 1.17e6, rtol=0.02)
     assert np.all(np.abs(inband) > 0.99)
 
 
 def test_resonator_is_worth_its_resistors():
-    plain = loop.synthesise(obg=1.65, resonator=False)
+    plain = loop.synthesise(obg=1.75, resonator=False)
     gain = (loop.ideal_sqnr_db(loop.ntf_from_coefficients(loop.DESIGN))
             - loop.ideal_sqnr_db(loop.ntf_from_coefficients(plain)))
     assert 3.0 < gain < 4.5
@@ -180,28 +180,37 @@ def test_sqnr_of_behavioural_run(model):
     run = modulator.run(model, [modulator.Corner()], 10**(-3 / 20), 16384,
                         noise_rms=0.0, keep_output=True)
     sqnr = spectrum.sndr_db(spectrum.levels_from_codes(run.output[0]), 1.9e6)
-    assert 61.5 < sqnr < 65.5
+    assert 63.0 < sqnr < 67.0
 
 
 # BOX
 # Calibrated at one temperature end and run at the other with the code frozen, the
 # resistors move 9.4% (alpha 0.91 or 1.09), and the calibration's own error adds up to
-# 6.2%: 0.85 to 1.16. The box reaches 0.80 and 1.20 for the op-amps' bandwidth and a margin.
+# 6.2%: 0.85 to 1.16. Both integrators follow one code and one resistor type, so they move
+# together. The box reaches 0.80 for the op-amps' bandwidth and 0.65 Ts for their lag, in
+# every mode, and alpha 1.20 with both together as a margin.
 BOX_ALPHAS = (0.80, 0.85, 0.90, 1.0, 1.10, 1.16, 1.20)
 
 
 @pytest.fixture(scope="module")
 def box(model):
-    corners = modulator.box_corners(alphas=BOX_ALPHAS, delays=(0.47, 0.52, 0.60))
+    corners = (modulator.box_corners(alphas=BOX_ALPHAS[:-1], delays=(0.47, 0.52, 0.60, 0.65))
+               + [modulator.Corner(1.2, 1.2, d) for d in (0.47, 0.52, 0.60)])
     return modulator.box_check(model, corners, cycles=65536)
 
 
 def test_box_corners_cover_modes_and_delays(box):
     labels = {(c.alpha1, c.alpha2, c.delay) for c in box.corners}
-    assert (0.85, 0.85, 0.47) in labels and (1.16, 1.16, 0.6) in labels
-    assert (0.8, 1.0, 0.6) in labels and (1.0, 1.2, 0.47) in labels
-    assert (1.2, 1.2, 0.6) in labels
-    assert len(box.corners) == 57
+    assert (0.85, 0.85, 0.47) in labels and (1.16, 1.16, 0.65) in labels
+    assert (0.8, 1.0, 0.6) in labels and (1.0, 1.16, 0.47) in labels
+    assert (1.16, 1.0, 0.65) in labels and (1.2, 1.2, 0.6) in labels
+    assert len(box.corners) == 64 + 3
+
+
+def test_box_holds_the_release(box):
+    release = [j for j, label in enumerate(box.amplitudes) if label[2] == "release"]
+    assert len(release) == 2
+    assert np.all(box.recovery[:, release] <= modulator.RECOVERY_CYCLES)
 
 
 def test_box_holds_several_tones_and_phases():
@@ -236,15 +245,26 @@ def test_overload_count_sees_a_hot_loop(model):
     assert hot.overloads[0] > 10 * max(cool.overloads[0], 1)
 
 
-def test_unstable_loop_fails_recovery(model):
-    box = modulator.box_check(model, [modulator.Corner(1.9, 1.9, 0.6),
-                                      modulator.Corner(1.0, 1.0, 0.52)],
-                              cycles=2048, overdrive_cycles=256, settle_cycles=512)
-    assert list(box.recovers()) == [False, True]
-    box = modulator.box_check(model, [modulator.Corner(1.0, 1.0, 0.52),
-                                      modulator.Corner(1.9, 1.9, 0.6)],
-                              cycles=2048, overdrive_cycles=256, settle_cycles=512)
-    assert list(box.recovers()) == [True, False]
+def _box_result(recovery, peaks):
+    count = len(recovery)
+    return modulator.BoxResult([modulator.Corner()] * count, np.zeros(count, dtype=int),
+                               np.zeros(count), np.array(recovery), np.array(peaks),
+                               (), 1024)
+
+
+def test_recovery_limit_is_held_per_corner():
+    slow, quick = [3, modulator.RECOVERY_CYCLES + 1], [3, modulator.RECOVERY_CYCLES]
+    bounded = [[1.0, 1.0], [1.0, 1.0]]
+    assert list(_box_result([slow, quick], bounded).recovers()) == [False, True]
+    assert list(_box_result([quick, slow], bounded).recovers()) == [True, False]
+    assert list(_box_result([quick, quick], [[1.0, 1e3], [1.0, 1.0]]).recovers()) == [False, True]
+
+
+def test_run_outside_its_envelope_never_settles(model):
+    corners = [modulator.Corner(), modulator.Corner()]
+    envelope = np.array([[1e-3, 1e-3, 1e-3], [10.0, 10.0, 10.0]])
+    result = modulator.run(model, corners, 10**(-3 / 20), 600, envelope=envelope)
+    assert list(result.settled) == [-1, 0]
 
 
 def test_design_elements_are_the_synthesised_loop(target):
