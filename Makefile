@@ -10,7 +10,7 @@ CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
 LVS_NETLISTS := $(foreach c,$(CELLS),build/lvs/$(c).spice)
 
-.PHONY: all setup netlists logic stimulus test signoff check main clean
+.PHONY: all setup netlists logic stimulus test signoff check main tolerance clean
 
 all: netlists logic stimulus
 
@@ -45,6 +45,12 @@ build/stim/clock_cal.spice: kazrc/stimulus.py
 build/stim/clock_tran.spice: kazrc/stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) -m kazrc.stimulus $@ --cycles 1200 --jitter-ps 5 --seed 2002
+
+# SIMULATOR SETTINGS OF THE WHOLE-IP BENCHES
+# The tran deck's own settings against reltol 1e-4: v2 at each sampling instant over 64 cycles
+# after calibration at tt, up to the first differing output code. Three runs at once, one thread each.
+tolerance: all
+	$(PYTHON) -m kazrc.tolerance
 
 # SET-UP, TESTS AND SIGN-OFF
 setup:

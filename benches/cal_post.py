@@ -7,11 +7,58 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from kazrc import invariants, passive  # noqa: E402
+from kazrc import invariants, passive, rcmeas  # noqa: E402
 from kazrc.loop import design_elements  # noqa: E402
 
 TS = 12.5e-9
 UNCALIBRATED_CODE = 6
+SIDES = ("p", "n")
+HELD_NODE = 5e-3  # V; the replica node below this is held by its reset switch
+HELD_TIME = 20e-9  # a charge starts from a node held at least this long
+CHARGE_TIME = 11 * TS  # release to shortly before the read
+CHARGED_TIME, CHARGED_NODE = 3 * TS, 0.2  # a charge, not a kick, lifts the node this far
+
+
+def instance_products(values):
+    """Rin*C1 of xint1 and R2*C2 of xint2 for each side, at every code."""
+    products = {}
+    for side in SIDES:
+        rin = rcmeas.resistance(values, [f"xint1.xrin{side}_1"])
+        c1 = rcmeas.bank_capacitance(values, f"xint1.xc0{side}", f"xint1.xb{side}")
+        r2 = rcmeas.resistance(values, [f"xint2.xrin{side}_{unit}" for unit in (1, 2, 3)])
+        c2 = rcmeas.bank_capacitance(values, f"xint2.xc0{side}", f"xint2.xb{side}")
+        products[f"rc1{side}"] = rin * c1
+        products[f"rc2{side}"] = r2 * c2
+    return products
+
+
+def off_plates(time, wave, plates, vdd, after):
+    """Off plates of the replica bank: their spread at the start of each charge, and the
+    highest gate-source voltage of an off switch while the node charges."""
+    node = wave["node"]
+    held = node < HELD_NODE
+    starts = []
+    for k in np.nonzero(held[:-1] & ~held[1:])[0] + 1:
+        before = (time >= time[k] - HELD_TIME) & (time < time[k])
+        charged = np.interp(time[k] + CHARGED_TIME, time, node) > CHARGED_NODE
+        if time[k] > after and np.all(held[before]) and charged:
+            starts.append(k)
+    if not starts:
+        raise SystemExit("cal: the replica node never charged")
+    charging = np.zeros(time.size, dtype=bool)
+    for k in starts:
+        charging |= (time >= time[k]) & (time <= time[k] + CHARGE_TIME)
+    worst, at_start = -np.inf, []
+    for bit in range(4):
+        gate = wave[f"code{bit}"]
+        source = np.minimum(plates[f"sw{bit}"], plates["vrefp"])
+        off = gate < 0.1 * vdd
+        if np.any(charging & off):
+            worst = max(worst, float(np.max((gate - source)[charging & off])))
+        at_start += [plates[f"sw{bit}"][k] for k in starts if off[k]]
+    if not at_start:
+        raise SystemExit("cal: no bank switch was off while the node charged")
+    return max(at_start) - min(at_start), worst
 
 
 def main():
@@ -47,30 +94,38 @@ def main():
     event_times, states = invariants.read_eprint(os.path.join(folder, "events.txt"))
     unknown = invariants.count_unknown(event_times, states, releases[0])
 
-    # PASSIVE PRODUCTS
-    time_p, currents = invariants.read_wrdata(os.path.join(folder, "passive.txt"), ["r1", "c1", "r2", "c2"])
-    table = passive.from_transient(time_p, currents["r1"], currents["c1"], currents["r2"], currents["c2"])
+    # OFF PLATES OF THE REPLICA BANK
+    time_p, plates = invariants.read_wrdata(os.path.join(folder, "plates.txt"),
+                                            ["vrefp", "sw0", "sw1", "sw2", "sw3"])
+    if time_p.shape != time.shape or np.any(time_p != time):
+        raise SystemExit("cal: cal.txt and plates.txt hold different time points")
+    spread, vgs_off = off_plates(time, wave, plates, vdd, releases[0])
+
+    # PASSIVE PRODUCTS OF THE CALIBRATED INSTANCES
+    values = rcmeas.read_elements(os.path.join(folder, "elements.txt"))
+    products = instance_products(values)
     elements = design_elements()
-    tau1 = passive.products(table, "r1", "c1")
-    tau2 = passive.products(table, "r2", "c2")
-    error1 = passive.error_pct(tau1, elements.rin * elements.c1)
-    error2 = passive.error_pct(tau2, elements.r2 * elements.c2)
-    expected = passive.best_code(error1)
-    worst_after = max(passive.worst_abs(error1[codes]), passive.worst_abs(error2[codes]))
+    nominal = {"rc1": elements.rin * elements.c1, "rc2": elements.r2 * elements.c2}
+    errors = {name: passive.error_pct(tau, nominal[name[:3]]) for name, tau in products.items()}
+    error1 = 0.5 * (errors["rc1p"] + errors["rc1n"])
+    expected = int(np.argmin(np.maximum(np.abs(errors["rc1p"]), np.abs(errors["rc1n"]))))
+    worst_after = max(passive.worst_abs(error[codes]) for error in errors.values())
+    worst_before = max(abs(error[UNCALIBRATED_CODE]) for error in errors.values())
+
     for code in range(passive.CODES):
         print(f"rc1_error_pct_c{code} = {error1[code]:.2f}")
-    worst_before = max(abs(error1[UNCALIBRATED_CODE]), abs(error2[UNCALIBRATED_CODE]))
-
     print(f"code_found = {codes[0]}")
     print(f"code_second = {codes[1]}")
     print(f"code_expected = {expected}")
     print(f"rc_error_before_pct = {worst_before:.3f}")
-    print(f"rc1_error_pct = {error1[codes[0]]:.3f}")
-    print(f"rc2_error_pct = {error2[codes[0]]:.3f}")
+    for name in sorted(errors):
+        print(f"{name}_error_pct = {errors[name][codes[0]]:.3f}")
     print(f"rc_error_pct = {worst_after:.3f}")
     print(f"cycles = {max(cycles)}")
     print(f"code_changes_after_done = {changes}")
     print(f"unknown_levels = {unknown}")
+    print(f"off_plate_spread_mv = {1000 * spread:.0f}")
+    print(f"off_switch_vgs_max_mv = {1000 * vgs_off:.0f}")
     return 0
 
 

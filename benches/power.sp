@@ -52,7 +52,8 @@ meas tran tdone when v(done)=0.9 rise=1
 let tstart = tdone + 5 * 12.5n
 let tstop = tstart + 200 * 12.5n
 let psup = -v(vdd) * i(vsup)
-let pref = -v(vrefp) * i(vrp) - v(vrefn) * i(vrn)
+* vrefn sinks current, so each reference counts by the magnitude of its V*I
+let pref = abs(v(vrefp) * i(vrp)) + abs(v(vrefn) * i(vrn))
 meas tran supply_avg avg psup from=$&tstart to=$&tstop
 meas tran reference_avg avg pref from=$&tstart to=$&tstop
 let supply_mw = supply_avg * 1000

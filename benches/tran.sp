@@ -1,5 +1,5 @@
 kazrc whole-IP conversion bench
-* -3 dBFS at 1.9 MHz, 5 ps rms clock jitter, calsar running; 1024 cycles after calibration
+* -3 dBFS at 1.9 MHz, 5 ps rms clock jitter, calsar running; 1024 cycles after calibration and settling
 
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -46,11 +46,17 @@ xdut vinp vinn vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6
 .control
 set num_threads=1
 option klu
-save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
+
+* SIMULATOR SETTINGS
+* Held against a run at reltol 1e-4 by make tolerance; keep only what passes it.
+set xtrtol=7
+option gminsteps=0 reltol=2e-3
+
+save v(done) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(xdut.v2p) v(xdut.v2n) v(xdut.clkd)
 + v(xdut.dp0) v(xdut.dn0) v(xdut.dp1) v(xdut.dn1) v(xdut.dp2) v(xdut.dn2) v(xdut.dp3) v(xdut.dn3)
 + v(xdut.dp4) v(xdut.dn4) v(xdut.dp5) v(xdut.dn5) v(xdut.dp6) v(xdut.dn6)
-tran 0.5n 14.6u
+tran 0.5n 14.05u
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 let u0 = v(xdut.dp0) - v(xdut.dn0)
 let u1 = v(xdut.dp1) - v(xdut.dn1)
@@ -60,6 +66,6 @@ let u4 = v(xdut.dp4) - v(xdut.dn4)
 let u5 = v(xdut.dp5) - v(xdut.dn5)
 let u6 = v(xdut.dp6) - v(xdut.dn6)
 set wr_singlescale
-wrdata tran.txt v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v2 v(xdut.clkd) u0 u1 u2 u3 u4 u5 u6
+wrdata tran.txt v(done) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v2 v(xdut.clkd) u0 u1 u2 u3 u4 u5 u6
 .endc
 .end

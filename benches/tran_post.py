@@ -12,7 +12,7 @@ from kazrc import invariants, spectrum  # noqa: E402
 TS = 12.5e-9
 FIRST_EDGE = 5e-9  # first rising clock edge of the stimulus
 RECORD = 1024
-SETTLE = 64  # cycles after done before the record starts
+SETTLE = 24  # cycles after done before the record starts; the loop's slowest pole is 0.62 a cycle
 F_IN = 1.9e6
 DAC_WINDOW = 1.5e-9  # latch and switch delay allowed after the falling edge
 
@@ -22,7 +22,8 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     dout = [f"dout{k}" for k in range(7)]
     units = [f"u{k}" for k in range(7)]
-    names = ["done"] + dout + ["v2", "clkd"] + units
+    codes = [f"code{k}" for k in range(4)]
+    names = ["done"] + codes + dout + ["v2", "clkd"] + units
     time, wave = invariants.read_wrdata(os.path.join(folder, "tran.txt"), names)
 
     finish = invariants.first_crossing(time, wave["done"], 0.5 * vdd)
@@ -54,10 +55,12 @@ def main():
     violations = invariants.dac_violations(t, [wave[name][window] for name in units],
                                            np.array(falling), 0.5, DAC_WINDOW)
     v2_peak = np.max(np.abs(wave["v2"][window]))
+    changes = invariants.count_word_changes(time, [wave[name] for name in codes], vdd, finish + 1e-9, time[-1])
 
     print(f"sndr_db = {result.sndr_db:.2f}")
     print(f"v2_peak_mv = {1000 * v2_peak:.1f}")
     print(f"dac_violations = {violations}")
+    print(f"code_changes_after_done = {changes}")
     print(f"done_cycles = {int(np.ceil((finish - FIRST_EDGE) / TS))}")
     print(f"record_cycles = {RECORD}")
 

@@ -166,3 +166,59 @@ def check_rising(products):
     steps = np.diff(values)
     worst = int(np.argmin(steps))
     return StepCheck(bool(np.all(steps > 0.0)), worst, float(steps[worst]))
+
+
+# ELEMENTS OF AN INSTANCE
+
+BANK_GROUPS = ((1,), (2, 3), (4, 5, 6, 7), tuple(range(8, 16)))  # capbank units switched by code0 to code3
+MIN_CURRENT = 1e-9  # A; below this a resistor's power over current squared is not trusted
+
+
+def read_elements(path):
+    """Device values that ngspice prints as `@dev[param] = value`, by that name."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        name, equals, text = line.partition("=")
+        if not equals or not name.strip().startswith("@"):
+            raise ValueError(f"{path}: line {number} is not a device value: {line!r}")
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise ValueError(f"{path}: line {number} has no number: {line!r}") from error
+        if not np.isfinite(value):
+            raise ValueError(f"{path}: line {number} is not finite")
+        values[name.strip().lower()] = value
+    if not values:
+        raise ValueError(f"{path}: no device values")
+    return values
+
+
+def _value(values, name):
+    try:
+        return values[name.lower()]
+    except KeyError as error:
+        raise ValueError(f"device value {name} was not printed") from error
+
+
+def resistance(values, resistors):
+    """Series resistance of kit resistors (each an rhead and rbody piece) from power over current squared."""
+    total = 0.0
+    for resistor in resistors:
+        for piece in ("rhead", "rbody"):
+            name = f"@r.{resistor}.{piece}"
+            current = _value(values, f"{name}[i]")
+            if abs(current) < MIN_CURRENT:
+                raise ValueError(f"{name} carries {current:.3g} A, too little to read its resistance")
+            total += _value(values, f"{name}[p]") / current**2
+    return total
+
+
+def bank_capacitance(values, fixed, bank):
+    """Capacitance of C0 plus a capbank instance at each of the 16 codes, from the MIM values."""
+    base = _value(values, f"@c.{fixed}.c1[capacitance]")
+    groups = [sum(_value(values, f"@c.{bank}.xc{unit}.c1[capacitance]") for unit in units)
+              for units in BANK_GROUPS]
+    codes = np.arange(16)
+    return base + sum(((codes >> bit) & 1) * group for bit, group in enumerate(groups))

@@ -1,17 +1,16 @@
 * caldet: replica RC, its capacitor bank and the detector comparator
 
-.subckt caldet clk arm read vrefp vcm code0 code1 code2 code3 det detb vdd vss
+.subckt caldet clk arm read vrefp vrefn vcm code0 code1 code2 code3 det detb vdd vss
 
-* REPLICA
-xrep clk arm read vrefp node detclk vdd vss replica
+* REPLICA AND ITS BANK
+* The replica holds the switched part of C_rep, returned to vrefp, so the charging current
+* closes its loop at the vrefp pin. Its off plates are held at vrefn with the node.
+xrep clk arm read vrefp node detclk vdd vss code0 code1 code2 code3 vrefn replica
 
-* C_REP BANK
-* The bank returns to vrefp, not vss: the native switches then see 1.15 V of source against a
-* grounded gate and stay off, and the charging current closes its loop at the vrefp pin.
-* The fixed part is C0 less the node's own parasitics (detector gate, switch junctions,
-* resistor body), set so that the read trips half a code step above the nominal RC.
+* C_REP FIXED PART
+* C0 less the node's own parasitics (detector gate, switch junctions, resistor body),
+* set so that the read trips half a code step above the nominal RC.
 xc0 vrefp node sky130_fd_pr__cap_mim_m3_1 W=28.15 L=28.15 MF=1 m=1
-xbank node vrefp code0 code1 code2 code3 vss capbank
 
 * DETECTOR REFERENCE
 * The detector's kick on the 40 kOhm replica node is a large offset against a stiff vcm.

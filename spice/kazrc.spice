@@ -14,28 +14,15 @@ xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 
 xn1 y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 .ends kazrc_inv
 
-.subckt kazrc vinp vinn vrefp vrefn clk rst_n
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 code0 code1 code2 code3 done vdd vss
+* CALIBRATION PATH
+* Clock buffer, replica and detector, calsar with its bridges, and the logic drivers.
+* The cal bench holds this part alone with the integrators on its code lines.
+.subckt kazrc_cal clk rst_n vrefp vrefn vcm clkq clkd code0 code1 code2 code3 done rst vdd vss
 
-* CLOCK AND BIAS
 * The flash and DAC clocks stop until calibration ends: no kick reaches the ladder
 * midpoint while the detector compares against it.
 xclk clk run clkq clkd clkl vdd vss clkbuf
-xbias ib1 ib2 vdd vss bias
-
-* LOOP FILTER
-xint1 vinp vinn dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 v1p v1n
-+ code0 code1 code2 code3 rst vcm ib1 vdd vss v1p v1n cm1 cm1 int1
-xint2 v1p v1n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 v2p v2n
-+ code0 code1 code2 code3 rst vcm ib2 vdd vss v2p v2n cm2 cm2 int2
-
-* QUANTIZER AND DAC
-xquant v2p v2n clkq vrefp vrefn vcm q0 q1 q2 q3 q4 q5 q6 vdd vss quantizer
-xdac q0 q1 q2 q3 q4 q5 q6 clkd vrefp vrefn dp0 dp1 dp2 dp3 dp4 dp5 dp6
-+ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dq0 dq1 dq2 dq3 dq4 dq5 dq6 vdd vss dac
-
-* CALIBRATION
-xcal clkl arm read vrefp vcm code0 code1 code2 code3 det detb vdd vss caldet
+xcal clkl arm read vrefp vrefn vcm code0 code1 code2 code3 det detb vdd vss caldet
 
 * Inputs switch at half the supply with 1 ps delay, so no edge reaches the logic as unknown.
 abin [clkl rst_n det] [lclk lrst ldet] kazrc_in
@@ -55,6 +42,28 @@ xbrst bdone rst vdd vss kazrc_inv
 xbarm barm arm vdd vss kazrc_buf
 xbread bread read vdd vss kazrc_buf
 xbrun brun run vdd vss kazrc_buf
+
+.ends kazrc_cal
+
+.subckt kazrc vinp vinn vrefp vrefn clk rst_n
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 code0 code1 code2 code3 done vdd vss
+
+* CALIBRATION AND CLOCKS
+xctl clk rst_n vrefp vrefn vcm clkq clkd code0 code1 code2 code3 done rst vdd vss kazrc_cal
+
+* BIAS
+xbias ib1 ib2 vdd vss bias
+
+* LOOP FILTER
+xint1 vinp vinn dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 v1p v1n
++ code0 code1 code2 code3 rst vcm ib1 vdd vss v1p v1n cm1 cm1 int1
+xint2 v1p v1n dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 v2p v2n
++ code0 code1 code2 code3 rst vcm ib2 vdd vss v2p v2n cm2 cm2 int2
+
+* QUANTIZER AND DAC
+xquant v2p v2n clkq vrefp vrefn vcm q0 q1 q2 q3 q4 q5 q6 vdd vss quantizer
+xdac q0 q1 q2 q3 q4 q5 q6 clkd vrefp vrefn dp0 dp1 dp2 dp3 dp4 dp5 dp6
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dq0 dq1 dq2 dq3 dq4 dq5 dq6 vdd vss dac
 
 * OUTPUT CODE
 xbo0 dq0 dout0 vdd vss kazrc_buf

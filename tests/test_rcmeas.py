@@ -106,3 +106,56 @@ def test_single_dip_is_found():
 def test_bad_products_raise(products):
     with pytest.raises(ValueError):
         rcmeas.check_rising(products)
+
+
+# ELEMENTS OF AN INSTANCE
+
+def elements_text(rbody=9790.0, rhead=221.0, current=5e-6, c0=1.764e-12, cu=0.111e-12):
+    lines = ["* elements of xint1"]
+    for piece, r in (("rhead", rhead), ("rbody", rbody)):
+        lines.append(f"@r.xint1.xrinp_1.{piece}[p] = {r * current**2:.10e}")
+        lines.append(f"@r.xint1.xrinp_1.{piece}[i] = {current:.10e}")
+    lines.append(f"@c.xint1.xc0p.c1[capacitance] = {c0:.10e}")
+    for unit in range(1, 16):
+        lines.append(f"@c.xint1.xbp.xc{unit}.c1[capacitance] = {cu:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_instance_elements_give_products_at_every_code(tmp_path):
+    path = tmp_path / "elements.txt"
+    path.write_text(elements_text())
+    values = rcmeas.read_elements(path)
+    assert rcmeas.resistance(values, ["xint1.xrinp_1"]) == pytest.approx(10011.0, rel=1e-9)
+    c = rcmeas.bank_capacitance(values, "xint1.xc0p", "xint1.xbp")
+    assert c.shape == (16,)
+    assert c[0] == pytest.approx(1.764e-12)
+    assert c[15] == pytest.approx(1.764e-12 + 15 * 0.111e-12)
+    assert np.allclose(np.diff(c), 0.111e-12)
+
+
+def test_one_unit_off_moves_only_its_bit(tmp_path):
+    path = tmp_path / "elements.txt"
+    text = elements_text().replace("@c.xint1.xbp.xc8.c1[capacitance] = 1.1100000000e-13",
+                                   "@c.xint1.xbp.xc8.c1[capacitance] = 1.2100000000e-13")
+    path.write_text(text)
+    c = rcmeas.bank_capacitance(rcmeas.read_elements(path), "xint1.xc0p", "xint1.xbp")
+    assert c[8] - c[7] == pytest.approx(0.111e-12 + 0.01e-12, rel=1e-9)
+    assert c[7] == pytest.approx(1.764e-12 + 7 * 0.111e-12)
+
+
+def test_idle_resistor_and_missing_unit_raise(tmp_path):
+    path = tmp_path / "elements.txt"
+    path.write_text(elements_text(current=1e-12))
+    with pytest.raises(ValueError):
+        rcmeas.resistance(rcmeas.read_elements(path), ["xint1.xrinp_1"])
+    path.write_text("\n".join(l for l in elements_text().splitlines() if "xc15." not in l))
+    with pytest.raises(ValueError):
+        rcmeas.bank_capacitance(rcmeas.read_elements(path), "xint1.xc0p", "xint1.xbp")
+
+
+@pytest.mark.parametrize("text", ["", "@c.x[capacitance] = abc\n", "garbage line\n", "@c.x[capacitance] = nan\n"])
+def test_garbled_elements_raise(tmp_path, text):
+    path = tmp_path / "elements.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        rcmeas.read_elements(path)

@@ -12,6 +12,11 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=node}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=detclk}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
+C {ipin.sym} -400 -80 0 0 {name=p9 lab=code0}
+C {ipin.sym} -400 -40 0 0 {name=p10 lab=code1}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=code2}
+C {ipin.sym} -400 40 0 0 {name=p12 lab=code3}
+C {iopin.sym} -400 80 0 0 {name=p13 lab=vrefn}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=42.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=r1}
@@ -144,3 +149,169 @@ C {lab_pin.sym} 720 630 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {capa.sym} 960 600 0 0 {name=C4 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 960 570 0 0 {name=l95 sig_type=std_logic lab=rel}
 C {lab_pin.sym} 960 630 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CB1 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l100 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} 0 930 0 0 {name=l101 sig_type=std_logic lab=node}
+T {C_rep bank: the integrators' capbank units and switches, drawn here so that its off plates can be held} -40 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 900 0 0 {name=CB2 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 870 0 0 {name=l102 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 240 930 0 0 {name=l103 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 900 0 0 {name=CB3 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 870 0 0 {name=l104 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 480 930 0 0 {name=l105 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 900 0 0 {name=CB4 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 870 0 0 {name=l106 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 720 930 0 0 {name=l107 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 900 0 0 {name=CB5 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 870 0 0 {name=l108 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 960 930 0 0 {name=l109 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CB6 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l110 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 1200 930 0 0 {name=l111 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 900 0 0 {name=CB7 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 870 0 0 {name=l112 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 1440 930 0 0 {name=l113 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 900 0 0 {name=CB8 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 870 0 0 {name=l114 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 1680 930 0 0 {name=l115 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 900 0 0 {name=CB9 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1920 870 0 0 {name=l116 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 1920 930 0 0 {name=l117 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 900 0 0 {name=CB10 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2160 870 0 0 {name=l118 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 2160 930 0 0 {name=l119 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CB11 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 870 0 0 {name=l120 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 2400 930 0 0 {name=l121 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CB12 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l122 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 0 1230 0 0 {name=l123 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1200 0 0 {name=CB13 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 1170 0 0 {name=l124 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 240 1230 0 0 {name=l125 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1200 0 0 {name=CB14 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 1170 0 0 {name=l126 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 480 1230 0 0 {name=l127 sig_type=std_logic lab=node}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1200 0 0 {name=CB15 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 0 {name=l128 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 720 1230 0 0 {name=l129 sig_type=std_logic lab=node}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1800 0 0 {name=MS0 L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l130 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} -20 1800 0 0 {name=l131 sig_type=std_logic lab=code0}
+C {lab_pin.sym} 20 1830 0 0 {name=l132 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 20 1800 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {returns to vrefp, so an off switch sees its gate well below its source} -40 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 240 1800 0 0 {name=MS1 L=0.5 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 260 1770 0 0 {name=l134 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 220 1800 0 0 {name=l135 sig_type=std_logic lab=code1}
+C {lab_pin.sym} 260 1830 0 0 {name=l136 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 260 1800 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 480 1800 0 0 {name=MS2 L=0.5 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 500 1770 0 0 {name=l138 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 460 1800 0 0 {name=l139 sig_type=std_logic lab=code2}
+C {lab_pin.sym} 500 1830 0 0 {name=l140 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 500 1800 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 720 1800 0 0 {name=MS3 L=0.5 W=12 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 740 1770 0 0 {name=l142 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 700 1800 0 0 {name=l143 sig_type=std_logic lab=code3}
+C {lab_pin.sym} 740 1830 0 0 {name=l144 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 740 1800 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1800 0 0 {name=MI0P L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1830 0 0 {name=l146 sig_type=std_logic lab=codeb0}
+C {lab_pin.sym} 940 1800 0 0 {name=l147 sig_type=std_logic lab=code0}
+C {lab_pin.sym} 980 1770 0 0 {name=l148 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1800 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MI0N L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l150 sig_type=std_logic lab=codeb0}
+C {lab_pin.sym} 1180 1800 0 0 {name=l151 sig_type=std_logic lab=code0}
+C {lab_pin.sym} 1220 1830 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1800 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1800 0 0 {name=MI1P L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1830 0 0 {name=l154 sig_type=std_logic lab=codeb1}
+C {lab_pin.sym} 1420 1800 0 0 {name=l155 sig_type=std_logic lab=code1}
+C {lab_pin.sym} 1460 1770 0 0 {name=l156 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 1800 0 0 {name=l157 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1800 0 0 {name=MI1N L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1770 0 0 {name=l158 sig_type=std_logic lab=codeb1}
+C {lab_pin.sym} 1660 1800 0 0 {name=l159 sig_type=std_logic lab=code1}
+C {lab_pin.sym} 1700 1830 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 1800 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1800 0 0 {name=MI2P L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 1830 0 0 {name=l162 sig_type=std_logic lab=codeb2}
+C {lab_pin.sym} 1900 1800 0 0 {name=l163 sig_type=std_logic lab=code2}
+C {lab_pin.sym} 1940 1770 0 0 {name=l164 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 1800 0 0 {name=l165 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1800 0 0 {name=MI2N L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 1770 0 0 {name=l166 sig_type=std_logic lab=codeb2}
+C {lab_pin.sym} 2140 1800 0 0 {name=l167 sig_type=std_logic lab=code2}
+C {lab_pin.sym} 2180 1830 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 1800 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1800 0 0 {name=MI3P L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1830 0 0 {name=l170 sig_type=std_logic lab=codeb3}
+C {lab_pin.sym} 2380 1800 0 0 {name=l171 sig_type=std_logic lab=code3}
+C {lab_pin.sym} 2420 1770 0 0 {name=l172 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 1800 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 1800 0 0 {name=MI3N L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2660 1770 0 0 {name=l174 sig_type=std_logic lab=codeb3}
+C {lab_pin.sym} 2620 1800 0 0 {name=l175 sig_type=std_logic lab=code3}
+C {lab_pin.sym} 2660 1830 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2660 1800 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MH0 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l178 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} -20 2100 0 0 {name=l179 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 20 2130 0 0 {name=l180 sig_type=std_logic lab=ph0}
+C {lab_pin.sym} 20 2100 0 0 {name=l181 sig_type=std_logic lab=vss}
+T {off plates held at vrefn with the node, so every trial starts from one state; 2 kOhm into 0.9 pF} -40 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2100 0 0 {name=MP0 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 2070 0 0 {name=l182 sig_type=std_logic lab=ph0}
+C {lab_pin.sym} 220 2100 0 0 {name=l183 sig_type=std_logic lab=codeb0}
+C {lab_pin.sym} 260 2130 0 0 {name=l184 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 260 2100 0 0 {name=l185 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2100 0 0 {name=MH1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 2070 0 0 {name=l186 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 460 2100 0 0 {name=l187 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 500 2130 0 0 {name=l188 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 500 2100 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2100 0 0 {name=MP1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2070 0 0 {name=l190 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 700 2100 0 0 {name=l191 sig_type=std_logic lab=codeb1}
+C {lab_pin.sym} 740 2130 0 0 {name=l192 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 740 2100 0 0 {name=l193 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2100 0 0 {name=MH2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2070 0 0 {name=l194 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 940 2100 0 0 {name=l195 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 980 2130 0 0 {name=l196 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 980 2100 0 0 {name=l197 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MP2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=l198 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1180 2100 0 0 {name=l199 sig_type=std_logic lab=codeb2}
+C {lab_pin.sym} 1220 2130 0 0 {name=l200 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 1220 2100 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2100 0 0 {name=MH3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 2070 0 0 {name=l202 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 1420 2100 0 0 {name=l203 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1460 2130 0 0 {name=l204 sig_type=std_logic lab=ph3}
+C {lab_pin.sym} 1460 2100 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2100 0 0 {name=MP3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2070 0 0 {name=l206 sig_type=std_logic lab=ph3}
+C {lab_pin.sym} 1660 2100 0 0 {name=l207 sig_type=std_logic lab=codeb3}
+C {lab_pin.sym} 1700 2130 0 0 {name=l208 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 1700 2100 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {capa.sym} 0 2400 0 0 {name=CW1 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 0 2370 0 0 {name=l210 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} 0 2430 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {capa.sym} 240 2400 0 0 {name=CW2 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 240 2370 0 0 {name=l212 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 240 2430 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {capa.sym} 480 2400 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 480 2370 0 0 {name=l214 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 480 2430 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {capa.sym} 720 2400 0 0 {name=CW4 m=1 value=4f lvs_ignore=open}
+C {lab_pin.sym} 720 2370 0 0 {name=l216 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 720 2430 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {capa.sym} 960 2400 0 0 {name=CW5 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 960 2370 0 0 {name=l218 sig_type=std_logic lab=node}
+C {lab_pin.sym} 960 2430 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 2400 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1200 2370 0 0 {name=l220 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 1200 2430 0 0 {name=l221 sig_type=std_logic lab=vss}
