@@ -117,6 +117,7 @@ def main():
     print(f"code_found = {codes[0]}")
     print(f"code_second = {codes[1]}")
     print(f"code_expected = {expected}")
+    print(f"code_repeat_differs = {int(codes[0] != codes[1])}")
     print(f"rc_error_before_pct = {worst_before:.3f}")
     for name in sorted(errors):
         print(f"{name}_error_pct = {errors[name][codes[0]]:.3f}")

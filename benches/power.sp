@@ -46,6 +46,12 @@ xdut vinp vinn vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6
 .control
 set num_threads=1
 option klu
+
+* SIMULATOR SETTINGS
+* The tran bench's, held against a run at reltol 1e-4 by make tolerance.
+set xtrtol=7
+option gminsteps=0
+
 save v(done) v(vdd) v(vrefp) v(vrefn) i(vsup) i(vrp) i(vrn)
 tran 0.5n 3.6u
 meas tran tdone when v(done)=0.9 rise=1

@@ -50,7 +50,7 @@ option klu
 * SIMULATOR SETTINGS
 * Held against a run at reltol 1e-4 by make tolerance; keep only what passes it.
 set xtrtol=7
-option gminsteps=0 reltol=2e-3
+option gminsteps=0
 
 save v(done) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(xdut.v2p) v(xdut.v2n) v(xdut.clkd)

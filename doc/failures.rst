@@ -88,3 +88,46 @@ Every deck first carried its own ``.temp 27`` for work runs, and that line came 
 sign-off header's corner temperature, so the ss_cold, ss_hot and ff_hot runs of a first
 full sign-off run were simulated at 27 C. The sign-off tool flagged it, that run was thrown
 away, and the decks now take their temperature from the header alone.
+
+Replica bank's off plates kept the last trial's charge
+-------------------------------------------------------
+
+The off units of the replica's C_rep bank float between the node and their native switch,
+so the voltage on each off plate at the start of a trial depended on the trials before it:
+whether the unit had been on, and whether its code bit fell before or after the node was
+discharged. A plate left about 0.9 V below vrefp puts its switch near Vgs = −0.2 V, where
+the native device at ff, 125 C leaks microamperes and the charge read by the detector moves by
+up to about 0.3%. The replica now carries its own copy of the bank units and switches, and
+two series nMOS per bit (one on the replica's hold, one on the inverted code bit) tie every
+off plate to vrefn while the node is held. In the cal bench at ff_hot (schematic, SAR
+logic running, no mismatch), the off plates started the trials 252 mV apart before the
+change and 8 mV apart after it, and the highest off-switch Vgs during a charge is −0.65 V;
+the code found stayed at 12, with a passive RC error of 0.96%.
+
+Calibration code moved by the transient tolerance
+-------------------------------------------------
+
+The detector decides on a node that crosses the threshold a few mV before or after the
+read edge when the RC sits near a code boundary, and the simulator's time-step control
+moves that decision. With ``set xtrtol=7`` the cal bench at ff_hot found code 13 (RC error
+4.5%) where the default XSPICE trtol of 1 found 12 (0.96%), and in a ``make tolerance`` run
+the whole IP at tt with reltol 2e-3 found code 5 where the run at reltol 1e-4 found 6. The cal bench keeps the default
+tolerances, and the whole-IP benches keep only the settings that ``make tolerance`` passes.
+
+Reference sinking current subtracted from the power
+---------------------------------------------------
+
+The power bench added −V·I for both references, but vrefn sinks the current that vrefp and
+the ladder push through the chip, so its term came out negative and was taken off the
+total. Each reference now counts with the magnitude of its V·I.
+
+RC error read from bench copies of the passive parts
+----------------------------------------------------
+
+The first cal bench measured Rin, C1, R2 and C2 on separate copies driven by the bench,
+which draw their own mismatch, so a mismatch sample described an integrator other than the
+one the SAR logic trimmed. The bench now reads the elements of the calibrated xint1 and
+xint2 instances themselves after the run: each resistor as its power over its current
+squared, so its temperature and mismatch are the simulator's, and each bank as C0 plus the
+MIM units that the code switches in. At tt this matches the codes bench's electrical
+measurement of the same products within 0.01% at every code.

@@ -18,6 +18,7 @@ TS = 12.5e-9
 CYCLES = 64  # compared after done
 LIMIT = 5e-3  # V, largest v2 deviation allowed before the first differing code
 REFERENCE = ["option reltol=1e-4"]
+SAME_SETTINGS = [ROOT / "benches" / "power.sp"]  # whole-IP decks that run with the tran deck's settings
 SETTING = re.compile(r"^\s*(set\s+xtrtol\b|option\s+(gminsteps|reltol)\b)", re.IGNORECASE)
 NAMES = ["done", "code0", "code1", "code2", "code3"] + [f"dout{k}" for k in range(7)] + ["v2", "clkd"] + \
     [f"u{k}" for k in range(7)]
@@ -131,6 +132,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     deck = Path(args.deck).read_text()
+    for other in SAME_SETTINGS:
+        if deck_settings(other.read_text()) != deck_settings(deck):
+            raise SystemExit(f"{other.name} does not hold the settings of {Path(args.deck).name}")
     runs = [Run("reference", REFERENCE), Run("deck", deck_settings(deck))]
     for number, extra in enumerate(args.extra, start=1):
         runs.append(Run(f"extra{number}", [part.strip() for part in extra.split(";") if part.strip()]))
@@ -150,7 +154,14 @@ def main(argv=None):
         if run is runs[0]:
             lines.append(f"{run.name:10} {run.cpu_s / 60:8.2f} {'':>9} {'':>10}  {'; '.join(run.settings)}")
             continue
-        result = compare(runs[0], run)
+        try:
+            result = compare(runs[0], run)
+        except ValueError as error:
+            if run.name == "deck":
+                status = 1
+            lines.append(f"{run.name:10} {run.cpu_s / 60:8.2f} {'':>9} {'':>10}  {'; '.join(run.settings)}  "
+                         f"FAIL ({error})")
+            continue
         verdict = "pass" if result.worst_mv <= 1e3 * LIMIT else "FAIL"
         if verdict != "pass" and run.name == "deck":
             status = 1
