@@ -10,7 +10,7 @@ CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
 LVS_NETLISTS := $(foreach c,$(CELLS),build/lvs/$(c).spice)
 
-.PHONY: all setup netlists logic stimulus layout test signoff check main clean
+.PHONY: all setup netlists logic stimulus layout test signoff check main tolerance clean
 
 all: netlists logic stimulus
 
@@ -59,6 +59,11 @@ build/layout/int1.gds: layout/int1.tcl
 
 doc/int1_layout.png: build/layout/int1.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+# SIMULATOR SETTINGS OF THE WHOLE-IP BENCHES
+# The tran deck's own settings against reltol 1e-4: v2 at each sampling instant over 64 cycles
+# after calibration at tt, up to the first differing output code. Three runs at once, one thread each.
+tolerance: all
+	$(PYTHON) -m kazrc.tolerance
 
 # SET-UP, TESTS AND SIGN-OFF
 setup:

@@ -46,13 +46,20 @@ xdut vinp vinn vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6
 .control
 set num_threads=1
 option klu
+
+* SIMULATOR SETTINGS
+* The tran bench's, held against a run at reltol 1e-4 by make tolerance.
+set xtrtol=7
+option gminsteps=0
+
 save v(done) v(vdd) v(vrefp) v(vrefn) i(vsup) i(vrp) i(vrn)
 tran 0.5n 3.6u
 meas tran tdone when v(done)=0.9 rise=1
 let tstart = tdone + 5 * 12.5n
 let tstop = tstart + 200 * 12.5n
 let psup = -v(vdd) * i(vsup)
-let pref = -v(vrefp) * i(vrp) - v(vrefn) * i(vrn)
+* vrefn sinks current, so each reference counts by the magnitude of its V*I
+let pref = abs(v(vrefp) * i(vrp)) + abs(v(vrefn) * i(vrn))
 meas tran supply_avg avg psup from=$&tstart to=$&tstop
 meas tran reference_avg avg pref from=$&tstart to=$&tstop
 let supply_mw = supply_avg * 1000
