@@ -67,19 +67,22 @@ wrdata plates.txt v(vrefp) v(xctl.xcal.xrep.sw0) v(xctl.xcal.xrep.sw1) v(xctl.xc
 eprint xctl.lclk xctl.lrst xctl.ldet > events.txt
 
 * ELEMENTS OF THE CALIBRATED INSTANCES
+* The extracted int1 carries no schematic names: its elements are read from these tables
+* by their nets in the extracted netlist.
+show r : i p > resistors.txt
+show c : capacitance > capacitors.txt
+
 * Each resistor is its power over its current squared at the last point, so its
 * temperature and mismatch are the simulator's own; each capacitor is its value.
 echo "* elements of xint1 and xint2 at the end of the run" > elements.txt
 foreach side p n
-  print @r.xint1.xrin{$side}_1.rhead[p] @r.xint1.xrin{$side}_1.rhead[i] >> elements.txt
-  print @r.xint1.xrin{$side}_1.rbody[p] @r.xint1.xrin{$side}_1.rbody[i] >> elements.txt
   foreach unit 1 2 3
     print @r.xint2.xrin{$side}_{$unit}.rhead[p] @r.xint2.xrin{$side}_{$unit}.rhead[i] >> elements.txt
     print @r.xint2.xrin{$side}_{$unit}.rbody[p] @r.xint2.xrin{$side}_{$unit}.rbody[i] >> elements.txt
   end
-  print @c.xint1.xc0{$side}.c1[capacitance] @c.xint2.xc0{$side}.c1[capacitance] >> elements.txt
+  print @c.xint2.xc0{$side}.c1[capacitance] >> elements.txt
   foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    print @c.xint1.xb{$side}.xc{$unit}.c1[capacitance] @c.xint2.xb{$side}.xc{$unit}.c1[capacitance] >> elements.txt
+    print @c.xint2.xb{$side}.xc{$unit}.c1[capacitance] >> elements.txt
   end
 end
 .endc

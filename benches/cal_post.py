@@ -19,15 +19,21 @@ CHARGE_TIME = 11 * TS  # release to shortly before the read
 CHARGED_TIME, CHARGED_NODE = 3 * TS, 0.2  # a charge, not a kick, lifts the node this far
 
 
-def instance_products(values):
-    """Rin*C1 of xint1 and R2*C2 of xint2 for each side, at every code."""
+INT1_NETS = {"p": (("inp", "sump"), "sump", "outn"), "n": (("inn", "sumn"), "sumn", "outp")}
+
+
+def instance_products(values, folder):
+    """Rin*C1 of xint1 (its extraction) and R2*C2 of xint2 for each side, at every code."""
+    devices = rcmeas.read_subckt(os.path.join(folder, "cells.spice"), "int1")
+    show = rcmeas.read_show(os.path.join(folder, "resistors.txt"))
+    show.update(rcmeas.read_show(os.path.join(folder, "capacitors.txt")))
     products = {}
     for side in SIDES:
-        rin = rcmeas.resistance(values, [f"xint1.xrin{side}_1"])
-        c1 = rcmeas.bank_capacitance(values, f"xint1.xc0{side}", f"xint1.xb{side}")
+        resistor_nets, summing, output = INT1_NETS[side]
+        products[f"rc1{side}"] = rcmeas.extracted_products(devices, show, "xint1", resistor_nets,
+                                                           summing, output)
         r2 = rcmeas.resistance(values, [f"xint2.xrin{side}_{unit}" for unit in (1, 2, 3)])
         c2 = rcmeas.bank_capacitance(values, f"xint2.xc0{side}", f"xint2.xb{side}")
-        products[f"rc1{side}"] = rin * c1
         products[f"rc2{side}"] = r2 * c2
     return products
 
@@ -103,7 +109,7 @@ def main():
 
     # PASSIVE PRODUCTS OF THE CALIBRATED INSTANCES
     values = rcmeas.read_elements(os.path.join(folder, "elements.txt"))
-    products = instance_products(values)
+    products = instance_products(values, folder)
     elements = design_elements()
     nominal = {"rc1": elements.rin * elements.c1, "rc2": elements.r2 * elements.c2}
     errors = {name: passive.error_pct(tau, nominal[name[:3]]) for name, tau in products.items()}

@@ -222,3 +222,124 @@ def bank_capacitance(values, fixed, bank):
               for units in BANK_GROUPS]
     codes = np.arange(16)
     return base + sum(((codes >> bit) & 1) * group for bit, group in enumerate(groups))
+
+
+# ELEMENTS OF AN EXTRACTED INSTANCE
+# An extracted cell renumbers its devices, so its elements are found by their nets in the
+# extracted netlist and read from ngspice's `show` tables of every resistor and capacitor.
+
+SWITCH_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
+
+
+def read_show(path):
+    """ngspice `show` tables: {device: {parameter: value}} for every numeric row."""
+    devices, names = {}, []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or line.rstrip().endswith(":") or ":" in fields[0]:
+            continue
+        if fields[0] == "device":
+            names = [name.lower() for name in fields[1:]]
+            for name in names:
+                devices.setdefault(name, {})
+            continue
+        if fields[0] == "model":
+            continue
+        if len(fields) != len(names) + 1:
+            raise ValueError(f"{path}: line {number} does not fit its table: {line!r}")
+        try:
+            values = [float(text) for text in fields[1:]]
+        except ValueError as error:
+            raise ValueError(f"{path}: line {number} has no numbers: {line!r}") from error
+        for name, value in zip(names, values):
+            devices[name][fields[0].lower()] = value
+    if not devices:
+        raise ValueError(f"{path}: no device table")
+    return devices
+
+
+def read_subckt(path, name):
+    """Devices of one subcircuit of a netlist: (instance, nodes, model), continuations joined."""
+    lines, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside:
+            if words[0] == "+" or line.startswith("+"):
+                lines[-1] += " " + line.lstrip("+ ")
+            elif not line.startswith("*"):
+                lines.append(line)
+    if not inside:
+        raise ValueError(f"{path}: no subcircuit {name}")
+    devices = []
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0].lower() != "x" or len(words) < 3:
+            continue
+        devices.append((words[0].lower(), words[1:-1], words[-1]))
+    return devices
+
+
+def _sum_resistance(show, prefix):
+    pieces = [name for name in show if name.startswith(prefix + ".") and name.startswith("r.")]
+    if not pieces:
+        raise ValueError(f"no resistor pieces under {prefix}")
+    total = 0.0
+    for name in pieces:
+        current, power = show[name].get("i"), show[name].get("p")
+        if current is None or power is None:
+            raise ValueError(f"{name} has no current and power in the table")
+        if abs(current) < MIN_CURRENT:
+            raise ValueError(f"{name} carries {current:.3g} A, too little to read its resistance")
+        total += power / current**2
+    return total
+
+
+def _capacitance(show, prefix):
+    pieces = [name for name in show if name.startswith(prefix + ".")]
+    if not pieces:
+        raise ValueError(f"no capacitor under {prefix}")
+    return sum(show[name]["capacitance"] for name in pieces)
+
+
+def extracted_products(devices, show, instance, resistor_nets, summing, output):
+    """R*C of one side of an extracted integrator at each of the 16 codes.
+
+    resistor_nets: the two nets of its input resistor; summing and output: the nets of
+    its bank.  A bank unit belongs to bit k when a native switch with gate code<k> joins
+    its plate to the summing node.
+    """
+    resistors = [dev for dev, nodes, model in devices
+                 if "res_" in model and set(nodes[:2]) == set(resistor_nets)]
+    if not resistors:
+        raise ValueError(f"no resistor between {resistor_nets[0]} and {resistor_nets[1]}")
+    resistance = sum(_sum_resistance(show, f"r.{instance}.{dev}") for dev in resistors)
+
+    plates = {bit: set() for bit in range(4)}
+    for dev, nodes, model in devices:
+        if model == SWITCH_MODEL and len(nodes) == 4 and nodes[1].startswith("code"):
+            drain, gate, source = nodes[:3]
+            if summing in (drain, source):
+                plates[int(gate[4:])].add(source if drain == summing else drain)
+    if not all(plates.values()):
+        raise ValueError(f"no switch of some code bit on {summing}")
+    fixed, groups = 0.0, [0.0] * 4
+    for dev, nodes, model in devices:
+        if "cap_mim" not in model:
+            continue
+        pair = set(nodes[:2])
+        if pair == {summing, output}:
+            fixed += _capacitance(show, f"c.{instance}.{dev}")
+        for bit, nets in plates.items():
+            if output in pair and pair & nets:
+                groups[bit] += _capacitance(show, f"c.{instance}.{dev}")
+    if fixed <= 0 or min(groups) <= 0:
+        raise ValueError(f"bank on {summing} not found whole")
+    codes = np.arange(16)
+    return resistance * (fixed + sum(((codes >> bit) & 1) * group for bit, group in enumerate(groups)))

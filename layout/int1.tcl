@@ -35,7 +35,7 @@ proc stack12 {x y} { via1 $x $y; via2 $x $y }
 
 # UNIT CELLS
 set runit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 42.2 guard 0 m 1 nx 1]
-set gunit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 50.68 guard 0 m 1 nx 1]
+set gunit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 62.93 guard 0 m 1 nx 1]
 
 cellname create int1
 load int1
@@ -117,10 +117,10 @@ set rright [expr {$rx0 + 17 * $rpx + 0.705}]
 # RESONATOR RESISTORS
 # Three columns of three units in series for each side, folded at the ends.
 set gpx 0.83
-set gpy 55.36
-set ghalf 27.42
-set gpad0 25.285
-set gpad1 27.39
+set gpy 67.61
+set ghalf 33.545
+set gpad0 31.41
+set gpad1 33.515
 set gmw 0.125
 set gx0 [expr {$rright + 1.5 + 0.175}]
 set gy0 [expr {$rtop - $ghalf - 2 * $gpy}]

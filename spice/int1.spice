@@ -1,8 +1,8 @@
 * INT1 ELEMENTS
 .param int1_res_w = 1.41  $ 1.41 um poly, the width of every Rin-type unit, so the resistor ratios hold across the process
 .param int1_rin_l = 42.2  $ Rin = 10 kOhm unit, R_u is 7 in series
-.param int1_rg_w = 0.35  $ resonator: narrow poly, its 0.46 MOhm only sets the NTF zeros, so matching is no concern
-.param int1_rg_l = 50.68  $ 51.4 kOhm unit, Rg = 462 kOhm is 9 in series
+.param int1_rg_w = 0.35  $ resonator: narrow poly, its 0.57 MOhm only sets the NTF zeros, so matching is no concern
+.param int1_rg_l = 62.93  $ 63.6 kOhm unit, Rg = 572 kOhm is 9 in series
 .param int1_c0_w = 29.55  $ C0 = 1.764 pF, square
 .param int1_rst_w = 8  $ native reset switch, well under 1 kOhm at ss_cold so the bank discharges in the reset time
 

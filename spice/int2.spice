@@ -1,8 +1,8 @@
 * INT2 ELEMENTS
 .param int2_res_w = 1.41  $ 1.41 um poly, the width of every Rin-type unit, so the resistor ratios hold across the process
-.param int2_r2_l = 8.27  $ 2.18 kOhm unit, R2 = 6.55 kOhm is 3 in series
-.param int2_rz_l = 4.075  $ 1.22 kOhm unit, Rz = 4.87 kOhm is 4 in series
-.param int2_ru2_l = 63.18  $ 14.8 kOhm unit, Ru2 = 74.1 kOhm is 5 in series
+.param int2_r2_l = 6.568  $ 1.79 kOhm unit, R2 = 5.37 kOhm is 3 in series
+.param int2_rz_l = 4.398  $ 1.29 kOhm unit, Rz = 5.16 kOhm is 4 in series
+.param int2_ru2_l = 60.66  $ 14.2 kOhm unit, Ru2 = 71.2 kOhm is 5 in series
 .param int2_c0_w = 29.55  $ C0 = 1.764 pF, square
 .param int2_rst_w = 8  $ native reset switch, well under 1 kOhm at ss_cold so the bank discharges in the reset time
 

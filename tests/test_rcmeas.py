@@ -159,3 +159,59 @@ def test_garbled_elements_raise(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         rcmeas.read_elements(path)
+
+
+# EXTRACTED INSTANCE
+
+CASES = Path(__file__).parent / "cases"
+
+
+def _extracted():
+    devices = rcmeas.read_subckt(CASES / "extracted_int.spice", "int1")
+    show = rcmeas.read_show(CASES / "extracted_show.txt")
+    return devices, show
+
+
+def test_extracted_side_gives_rc_at_every_code():
+    devices, show = _extracted()
+    tau = rcmeas.extracted_products(devices, show, "xint1", ("inp", "sump"), "sump", "outn")
+    # Rin is 9.5e-7/1e-10 + 5e-8/1e-10 = 10 kOhm; the dummy and the wiring capacitor do not count
+    assert tau[0] == pytest.approx(10e3 * 1.7e-12)
+    assert tau[1] == pytest.approx(10e3 * 1.8e-12)
+    assert tau[2] == pytest.approx(10e3 * 1.9e-12)
+    assert tau[4] == pytest.approx(10e3 * 2.1e-12)
+    assert tau[8] == pytest.approx(10e3 * 2.5e-12)
+    assert tau[15] == pytest.approx(10e3 * 3.2e-12)
+
+
+def test_extracted_side_with_its_resistor_nets_swapped():
+    devices, show = _extracted()
+    swapped = rcmeas.extracted_products(devices, show, "xint1", ("sump", "inp"), "sump", "outn")
+    assert swapped[6] == pytest.approx(10e3 * 2.3e-12)
+
+
+def test_extracted_side_missing_parts_raise():
+    devices, show = _extracted()
+    with pytest.raises(ValueError):
+        rcmeas.extracted_products(devices, show, "xint1", ("inn", "sumn"), "sumn", "outp")
+    del show["c.xint1.x15.c1"]
+    with pytest.raises(ValueError):
+        rcmeas.extracted_products(devices, show, "xint1", ("inp", "sump"), "sump", "outn")
+    with pytest.raises(ValueError):
+        rcmeas.read_subckt(CASES / "extracted_int.spice", "int2")
+
+
+def test_idle_extracted_resistor_raises():
+    devices, show = _extracted()
+    show["r.xint1.x4.x0.rbody"]["i"] = 0.0
+    with pytest.raises(ValueError):
+        rcmeas.extracted_products(devices, show, "xint1", ("inp", "sump"), "sump", "outn")
+
+
+@pytest.mark.parametrize("text", ["", "     device  r.a  r.b\n          i  1e-5\n",
+                                  "     device  r.a\n          i  abc\n"])
+def test_garbled_show_tables_raise(tmp_path, text):
+    path = tmp_path / "show.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        rcmeas.read_show(path)

@@ -3,3 +3,9 @@
 `rc_ac_10k_2p45.txt`, `rc_ac_plain.txt` and `rc_tran.txt` are generated: `ngspice -b rc_ac.sp`,
 run in this folder, writes them from a 10 kΩ resistor into 2.45 pF (τ = 24.5 ns), in both of
 ngspice's `wrdata` layouts. They give the RC measurement of `kazrc/rcmeas.py` a known answer.
+
+`extracted_int.spice` and `extracted_show.txt` are written by hand in the form that the layout
+extractor and ngspice's `show` command give: one side of an integrator with its input resistor,
+C0, one bank unit per bit (two for bit 1, one of them with its plates named in the other order),
+a shorted dummy and a wiring capacitor. Rin is 10 kΩ and the bank 1.7 pF plus 0.1, 0.2, 0.4 and
+0.8 pF, so the products at every code are known.
