@@ -10,7 +10,7 @@ CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
 LVS_NETLISTS := $(foreach c,$(CELLS),build/lvs/$(c).spice)
 
-.PHONY: all setup netlists logic stimulus layout test signoff check main tolerance clean
+.PHONY: all setup netlists logic stimulus layout test signoff check main tolerance warmup crossings clean
 
 all: netlists logic stimulus
 
@@ -64,6 +64,15 @@ doc/int1_layout.png: build/layout/int1.gds layout/picture.py
 # after calibration at tt, up to the first differing output code. Three runs at once, one thread each.
 tolerance: all
 	$(PYTHON) -m kazrc.tolerance
+
+# OUTSIDE CI
+# Warm-up: calibrate at -40 C and convert at 125 C with that code, and the reverse, at tt.
+# Crossings: each block's shortest bench at the corners where the ranges cross.
+warmup: all layout
+	$(PYTHON) benches/warmup.py
+
+crossings: all layout
+	$(PYTHON) benches/crossings.py
 
 # SET-UP, TESTS AND SIGN-OFF
 setup:

@@ -3,9 +3,12 @@ Design review findings
 
 The plan was reviewed before any circuit work by readers who had only the
 specification and the plan, and a second reading of the plan later added the
-cases R1 to R3. This table keeps each finding with the case that fails, the fix,
-and the test or run in this project that covers it. Where the covering part is
-not built yet, the finding says so and the part stands in ``signoff/pending``.
+cases R1 to R3. The first cut was then read as built (FC1 to FC9), and the loop
+change that followed (a resonator, and a new out-of-band gain) was reviewed by a
+reader who had only the specification and the changed plan (LC1 to LC5). This
+table keeps each finding with the case that fails, the fix, and the test or run in
+this project that covers it. Where the covering part is not built yet, the finding
+says so and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,23 +112,117 @@ not built yet, the finding says so and the part stands in ``signoff/pending``.
      - major
      - Calibrated at −40 C, run at 125 C: the frozen code leaves RC up to 15% high and
        α near 0.80, which the plan's box did not reach.
-     - The box is widened on the low side to α 0.80, which the loop at a gain of 2.05
-       passes. The resistor temperature coefficient is not compensated yet.
-     - ``tests/test_loop.py`` box at α 0.80. No bench calibrates at one temperature
-       and converts at the other yet (``warmup`` in pending).
+     - No kit resistor that ngspice models has a negative temperature coefficient, so the
+       drift stays. The loop gained a resonator and is synthesised at an out-of-band gain
+       of 1.75; its box covers α 0.80 to 1.16 in every mode at delays 0.47 to 0.65 Ts, and
+       1.20 with both integrators together (see FC3 and LC1).
+     - ``tests/test_loop.py`` box; ``make warmup`` on transistors both ways, recorded in
+       the README. The model's warm-up rows come with the model (``model`` in pending).
    * - R2
      - major
      - A start-up bench that times settling to the signals' own final values passes a
        bias stuck at zero current or an op-amp railed at its reset level.
      - The bench starts every node at zero with the resets closed, runs a 1 µs and a
-       100 µs ramp, and fails unless the bias current is within 30% of 50 µA and both
-       output common modes within 50 mV of 0.9 V.
-     - startup bench.
+       100 µs ramp, and fails unless the bias current and both output common modes sit in
+       absolute windows. A bleed from each first-stage node breaks a reset-mode latch of
+       the op-amp that the 100 µs ramp found.
+     - startup bench at every corner; the planted fault
+       ``tests/faults/bias_startup_missing.patch`` (the bias's start-up device left out)
+       must fail it.
    * - R3
      - major
      - A Hann-windowed SNDR over 1024 cycles counts bins 23 to 25 as signal, which hold
        about half of the second-order shaped noise, and reads 2.7 dB high.
      - A least-squares sine fit is subtracted first and every bin up to 2 MHz counts
        as noise; the fit's own share of the noise at the tone is added back.
-     - ``tests/test_spectrum.py`` with second-order shaped noise of known power at
-       1024 samples.
+     - ``tests/test_spectrum.py``: ``test_sndr_of_shaped_noise_and_sine`` holds the estimate
+       against second-order shaped noise of known power at 1024 samples (48 records), and
+       ``test_fit_share_is_needed`` shows the share that the fit takes.
+   * - FC1
+     - major
+     - The CM margin was read from the vcm response; a return ratio at the error pair's
+       gate read 44.9° at ff_hot, code 15, where the bench printed 58.3°.
+     - int1 and int2 bring the CM sense node (cms) out apart from the error pair's gate
+       (cmg), and the level above joins them. loop1 and loop2 take pm_cmfb from a Tian
+       return ratio broken there. The tail in saturation (FC2) removed the right-half-plane
+       poles, and a sense attenuator to vcm moved the crossover off the error-node pole.
+     - loop1 and loop2 at every corner, codes 0 and 15 (README table).
+   * - FC2
+     - major
+     - The op-amp tail and the error amplifier's tail were in triode at every corner.
+     - Every mirror runs at W/L 20 per 50 µA and the error pair is wider, so every current
+       source keeps Vds − Vdsat ≥ 0.1 V.
+     - headroom bench, project row ``opamp_headroom``, at every corner.
+   * - FC3
+     - major
+     - Warm-up with the code frozen moves α to 0.88–0.92 or 1.09–1.13, outside the box.
+     - As R1: resonator loop at a gain of 1.75, box α 0.80 to 1.16 (1.20 with both together).
+     - ``tests/test_loop.py``; ``make warmup`` (README).
+   * - FC4
+     - major
+     - CI cost 288 CPU minutes.
+     - The cal bench holds the calibration path alone with both integrators on the code
+       lines; the whole-IP benches run at xtrtol 7 and gminsteps 0, which ``make tolerance``
+       held against reltol 1e-4 (v2 within 5 mV up to the first differing code); the
+       settling before the record fell from 64 to 24 cycles.
+     - CI CPU minutes in the README.
+   * - FC5
+     - minor
+     - The power bench subtracted the power that vrefn sinks.
+     - Each reference counts as |V·I|.
+     - power row.
+   * - FC6
+     - minor
+     - rc_cal read bench copies of Rin and C1 with their own mismatch draw.
+     - rc_cal reads the calibrated xint1's own input resistors and bank (found by their nets
+       in the extraction) and xint2's own R2 and C2 bank, each resistor as its power over
+       its current squared.
+     - rc_cal, rc_cal_mismatch; ``tests/test_rcmeas.py`` for the readout.
+   * - FC7
+     - minor
+     - The README quoted figures that no named run made.
+     - Every README figure names its run.
+     - README.
+   * - FC8
+     - minor
+     - The box test held one tone phase at two frequencies; at 1.875 MHz the first cut
+       overloaded once in 2^16 cycles.
+     - Six in-band tones (0.2 to 2.0 MHz) at three phases each, 65536 cycles each.
+     - ``tests/test_loop.py``.
+   * - FC9
+     - minor
+     - The replica's off bank plates floated, so the charge depended on trial history.
+     - Each off plate is tied to vrefn while the node is held.
+     - cal at ff_hot prints the off plates' spread at the start of each charge.
+   * - LC1
+     - major
+     - The resonator loop at a gain of 1.65 fell to 58.8 dB in warm-up with 300 MHz op-amps
+       and a 6.2% calibration error (time-domain model).
+     - Gain raised to 1.75: ideal SQNR 65.0 dB, 62.6 dB at α 0.88.
+     - ``make warmup`` (README); the model's rows later.
+   * - LC2
+     - minor
+     - The SNDR budget was taken at α = 1 from the linear model.
+     - The loop note gives the SQNR across α; transistor runs at every corner carry the
+       rest.
+     - conversion rows at every corner.
+   * - LC3
+     - minor
+     - Overload counted from the first cycle made the box's verdict hang on the tone phase,
+       and the op-amps' lag was left out.
+     - Overload counts after 256 cycles; the release is held to the 100-cycle recovery
+       limit; the delay box reaches 0.65 Ts.
+     - ``tests/test_loop.py`` (``test_box_holds_the_release``).
+   * - LC4
+     - minor
+     - The box's input noise is white to fs/2, so only 15.7 µVrms of it lies in band.
+     - Kept, and stated: the box tests overload and recovery, and the thermal noise is held
+       by the noise row.
+     - none; stated in the loop note.
+   * - LC5
+     - minor
+     - The resonator gives the loop a finite DC gain, so the DC transfer is 1/(1 + γ), 1.7%
+       low; and 0 dBFS overdrive drives v2 past op-amp 2's swing.
+     - The model and the agreement bench must carry Rg. Recovery with clipped op-amps is
+       left to the transistor runs.
+     - agreement (``agree_bench`` in pending).

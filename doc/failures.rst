@@ -206,3 +206,47 @@ xint2 instances themselves after the run: each resistor as its power over its cu
 squared, so its temperature and mismatch are the simulator's, and each bank as C0 plus the
 MIM units that the code switches in. At tt this matches the codes bench's electrical
 measurement of the same products within 0.01% at every code.
+
+First-cut loop overloads at α 1 under other tones and phases
+------------------------------------------------------------
+
+The box check held −3 dBFS at 1.9 MHz and 0.2 MHz at one phase each. Run at six in-band
+tones with three phases each, the first cut's loop (out-of-band gain 2.05, no resonator)
+drove |y| to 1.155 FS at α 1.00 and delay 0.60 Ts, past the 8/7 FS overload line, and also
+from α 0.94 up. Most of these overloads sat in the first cycles after the integrators'
+release, and a loop calibrated hot and run cold (α up to 1.16) overloaded in steady state
+as well. The loop now has a resonator and is synthesised at an out-of-band gain of 1.75. The
+overload count starts after 256 cycles, and the release is held to the 100-cycle recovery
+limit instead, so that a transient is judged as one.
+
+Warm-up SNDR short at the low end of α
+--------------------------------------
+
+The resonator loop was first synthesised at an out-of-band gain of 1.65 (ideal SQNR 63.3
+dB). A review of that plan worked the warm-up case in the time domain with single-pole
+op-amps at 300 MHz and the calibration error at its 6.2% budget: 58.8 dB, and 60.1 dB with
+no calibration error at all. The gain was raised to 1.75 (65.0 dB), which still holds the
+box in steady state, and the delay box was widened to 0.65 Ts for the op-amps' lag.
+
+Recovery envelope from one run
+------------------------------
+
+The recovery count measured the cycles until the states stayed inside 1.02 times the peaks
+of one plain −3 dBFS run. The peak of one run is a rare event, so a recovered run at another
+phase could stay outside that envelope for a few hundred cycles and read as not recovered.
+The envelope is now the largest steady peak over every tone and phase of the overload runs.
+
+Calibrated elements unreadable in the extracted integrator
+----------------------------------------------------------
+
+Once int1 ran as its extraction, the cal bench's reads of ``@r.xint1.xrinp_1...`` failed,
+because the extracted devices carry new names. The bench now prints ngspice's ``show``
+tables of every resistor and capacitor, and the post script finds int1's input resistors and
+bank units by their nets in the extracted netlist.
+
+Op-amp 1 margins unreadable in the extracted integrator
+-------------------------------------------------------
+
+The headroom bench read op-amp 1's devices by their schematic names inside int1, which the
+extraction renumbers. Op-amp 1's margins are now read on a copy of the op-amp cell in int1's
+DC network, next to the extracted int1, whose gain and bandwidth are still read at its nets.
