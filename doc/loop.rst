@@ -6,7 +6,7 @@ closed around an 8-level quantizer and an NRZ DAC whose pulse is delayed by abou
 The two integrators give k1 and k2, the direct path k0 is built into the second
 integrator by Rz and a second set of DAC resistors, and a resonator resistor Rg feeds the
 second integrator's output back into op-amp 1's summing nodes. The resonator moves the
-NTF's two zeros from DC to 1.18 MHz, inside the 2 MHz band.
+NTF's two zeros from DC to 1.17 MHz, inside the 2 MHz band.
 
 Element form
 ------------
@@ -43,22 +43,24 @@ faults.
 
 Lowering the out-of-band gain alone holds the box only at 1.7, where the ideal SQNR is
 60.4 dB. The resonator buys about 3.8 dB at the same gain, so the loop is now synthesised
-at an out-of-band gain of 1.65 with the resonator (``kazrc/loop.py``, ``synthesise``).
+with the resonator (``kazrc/loop.py``, ``synthesise``) at an out-of-band gain of 1.75. A
+first choice of 1.65 held the box with more room but left warm-up short of 60 dB once the
+op-amps' bandwidth and the calibration error were added (doc/design_review.rst, LC1).
 
 Coefficients and elements
 -------------------------
 
 ============================  ==========================================
-k0, k1, k2, g                 0.4594, 0.8609, 0.3976, 0.00860
-out-of-band gain              1.65
-NTF zeros                     1.18 MHz, |z| 0.996
-ideal SQNR, −3 dBFS, 2 MHz    63.3 dB (first cut 64.5 dB)
+k0, k1, k2, g                 0.5073, 0.9917, 0.4846, 0.00847
+out-of-band gain              1.75
+NTF zeros                     1.17 MHz, |z| 0.996
+ideal SQNR, −3 dBFS, 2 MHz    65.0 dB (first cut 64.5 dB)
 Rin, C1 (unchanged)           10 kΩ, 2.45 pF nominal
-R2, Rz, R_u2                  6.55 kΩ, 4.87 kΩ, 74.1 kΩ (were 3.78, 4.65, 52.1)
+R2, Rz, R_u2                  5.37 kΩ, 5.16 kΩ, 71.2 kΩ (were 3.78, 4.65, 52.1)
 C2 (unchanged)                2.45 pF nominal
-Rg                            462 kΩ per side, 9 units of res_high_po, W 0.35 µm
-ψ                             2.54 (first cut 3.99)
-jitter-limited SNR, −3 dBFS   88.9 dB at 5 ps, 76.9 dB at 20 ps, 56.9 dB at 200 ps
+Rg                            572 kΩ per side, 9 units of res_high_po, W 0.35 µm
+ψ                             2.89 (first cut 3.99)
+jitter-limited SNR, −3 dBFS   88.4 dB at 5 ps, 76.4 dB at 20 ps, 56.4 dB at 200 ps
 ============================  ==========================================
 
 The circuit values are one rounding of the optimum, ``loop.DESIGN``; the optimum is flat, and
@@ -68,33 +70,42 @@ Box
 ---
 
 The box check (``tests/test_loop.py``, ``kazrc/modulator.py``) runs the sampled loop with
-the integrators' gains scaled by α, both together and each alone, at delays 0.47, 0.52 and
-0.60 Ts, with input-referred noise of 70 µVrms. It holds:
+the integrators' gains scaled by α, both together and each alone, with 70 µV rms of white
+input noise a sample (15.7 µVrms of it in band; the thermal noise itself is held by the
+noise row). It holds:
 
-- −3 dBFS without overload at the six tones and three phases above, for 65536 cycles
-  each, for α 0.80, 0.85, 0.90, 1.00, 1.10, 1.16 and 1.20 (largest |y| 1.073 FS);
-- recovery within 100 cycles after 1024 cycles at −1, −0.5 and 0 dBFS, at 1.9 and 0.2 MHz
-  (worst 3 cycles).
+- −3 dBFS without overload at the six tones and three phases above, 65536 cycles each,
+  counted from cycle 256, for α 0.80, 0.85, 0.90, 1.00, 1.10 and 1.16 at delays 0.47,
+  0.52, 0.60 and 0.65 Ts in every mode, and α 1.20 with both integrators together at
+  delays up to 0.60 Ts;
+- the release from zero state with the −3 dBFS tone present, as when the integrators'
+  resets open, inside the steady envelope within 100 cycles;
+- recovery within 100 cycles after 1024 cycles at −1, −0.5 and 0 dBFS, at 1.9 and 0.2 MHz.
 
-The box reaches 0.80 on the low side because the op-amps' finite bandwidth lowers α by a
-further 3 to 4% (an integrator reads RC·(1 + 2·f_u/GBW)).
+The box reaches 0.80 because the op-amps' finite bandwidth lowers α by a further 3 to 5%
+(an integrator reads RC·(1 + 2·f_u/GBW)), and 0.65 Ts because their lag adds to the loop
+delay, about 0.09 Ts on int2 at 300 MHz. Both integrators follow one code and one resistor
+type, so they move together within a few percent; each alone is held to 1.16.
 
 Cost
 ----
 
-The ideal SQNR at α = 1 falls by 1.2 dB, to 63.3 dB. It follows α as 40·log α:
+The ideal SQNR at α = 1 is 65.0 dB, 0.5 dB above the first cut's, with the box three times
+as wide. Across α (linear model):
 
 =====  =====  =====  =====  =====  =====  =====
-α      0.80   0.85   0.90   1.00   1.10   1.16
-SQNR   58.8   60.1   61.3   63.3   64.7   65.2
+α      0.80   0.85   0.88   1.00   1.10   1.16
+SQNR   60.5   61.8   62.6   65.0   66.4   66.9
 =====  =====  =====  =====  =====  =====  =====
 
-The SNDR budget at −3 dBFS becomes 63.3 dB of quantization, 71.1 dB of thermal noise at the
-70 µVrms row, 74 dB of DAC mismatch and 88.9 dB of jitter, 62.3 dB in all at α = 1. A part
-calibrated cold and run hot sits near α 0.88 on transistors (0.914 from the resistors, and the
-op-amps' bandwidth), where the same sum is about 60.6 dB.
+The SNDR budget at −3 dBFS becomes 65.0 dB of quantization, 71.1 dB of thermal noise at the
+70 µVrms row, 74 dB of DAC mismatch and 88.4 dB of jitter, 63.6 dB in all at α = 1 and about
+61.7 dB at α 0.88, where a part calibrated cold and run hot sits on transistors (0.914 from
+the resistors, and the op-amps' bandwidth). Time-domain runs read about 0.7 dB below the
+linear model.
 
-The resonator adds 18 narrow resistor units to int1 and two ports (fbp, fbn), and its
-noise current is 2% of Rin's in power. The second integrator's resistors grow, so its
-noise and its load on op-amp 1 fall. The peak of v2 at −3 dBFS is 0.96 FS (0.48 V
-differential) at α = 1 and 1.04 FS at α 1.16 and 0.60 Ts.
+The resonator adds 18 narrow resistor units to int1 and two ports (fbp, fbn), and its noise
+current is under 2% of Rin's in power. It also gives the loop a finite DC gain, so a DC input
+comes out 1/(1 + γ) = 0.983 of itself; the model and the agreement bench must carry Rg. The
+peak of v2 at −3 dBFS in steady state is 0.97 FS (0.49 V differential) at α = 1 and 0.52 Ts,
+and 1.09 FS at α 1.16 and 0.65 Ts.
