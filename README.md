@@ -11,13 +11,15 @@ d_cosim with Icarus Verilog.
 ## Block diagram
 
 ```
- vinp,vinn --Rin--+                       +--R2---+
-  (50 ohm)        +-[op-amp 1]-- v1 ------+       +-[op-amp 2]-- v2 --> quantizer: 7 StrongARM + NOR latch,
- DAC --R_u x7 ----+  C1 bank, reset sw   DAC -Ru2 x7  C2 bank + Rz, reset sw      14R ladder, rising edge
-   ^                                                                               |
-   +---- 7 DAC units: latch (transparent while clk low) + native switches <--------+
+                 +--------------------- Rg (resonator) <----------------------+
+                 v                                                            |
+ vinp,vinn --Rin--+                       +--R2---+                           |
+  (50 ohm)        +-[op-amp 1]-- v1 ------+       +-[op-amp 2]-- v2 ----------+--> quantizer: 7 StrongARM + NOR latch,
+ DAC --R_u x7 ----+  C1 bank, reset sw   DAC -Ru2 x7  C2 bank + Rz, reset sw        14R ladder, rising edge
+   ^                                                                                 |
+   +---- 7 DAC units: latch (transparent while clk low) + native switches <----------+
                        | falling edge: dout[6:0]
- replica: 4 Rin units + C_rep bank to vrefp, release latch --> detector StrongARM vs filtered midpoint
+ replica: 4 Rin units + C_rep bank, off plates held, release latch --> detector StrongARM vs filtered midpoint
           --> calsar --> code[3:0] to C1, C2 and C_rep banks; done releases the integrator resets,
           run (done on the falling edge) starts the flash and DAC clocks
  bias (constant-gm with start-up) --> both op-amps       clkbuf --> comparators, DAC latches, replica, calsar
@@ -38,24 +40,31 @@ d_cosim with Icarus Verilog.
 
 ## Loop
 
-The loop filter is L(s) = k2/(sTs)² + k1/(sTs) + k0 with the DAC pulse delayed by about 0.52 Ts.
-The direct path k0 is built into the second integrator by Rz in series with the C2 bank and a
-second set of DAC resistors, which allows only loops with k1² ≥ 4·k0·k2. The NTF is synthesised
-under that constraint (`kazrc/loop.py`) at an out-of-band gain of 2.05:
+The loop filter is L(s) = (k0·s² + k1·s + k2)/(s² + d1·s + g), with s in 1/Ts and the DAC
+pulse delayed by about 0.52 Ts. The direct path k0 is built into the second integrator by Rz in
+series with the C2 bank and a second set of DAC resistors, which allows only loops with
+k1² ≥ 4·k0·k2, and a resonator resistor Rg from v2 back into op-amp 1 moves the NTF zeros to
+1.17 MHz. The NTF is synthesised under that constraint (`kazrc/loop.py`) at an out-of-band gain
+of 1.75; `doc/loop.rst` gives the element form and why the loop has a resonator.
 
 | | value |
 |---|---|
-| k0, k1, k2 | 0.624, 1.312, 0.689 |
-| ideal SQNR at −3 dBFS, 2 MHz | 64.5 dB |
+| k0, k1, k2, g | 0.5073, 0.9917, 0.4846, 0.00847 |
+| ideal SQNR at −3 dBFS, 2 MHz (linear model) | 65.0 dB |
 | Rin, C1 nominal | 10 kΩ, 2.45 pF |
-| R2, Rz, Ru2 | 3.78 kΩ, 4.65 kΩ, 52.1 kΩ |
-| box held (−3 dBFS without overload, recovery from 0 dBFS in 100 cycles) | α 0.80 to 1.10, delay 0.47 to 0.60 Ts |
-| ψ (eigen-decomposition against impulse-response sum) | 3.986, error below 1e-12 % |
-| jitter-limited SNR at −3 dBFS, 5 / 20 / 200 ps | 87.2 / 75.2 / 55.2 dB |
+| R2, Rz, Ru2, C2 nominal | 5.37 kΩ, 5.16 kΩ, 71.2 kΩ, 2.45 pF |
+| Rg | 572 kΩ |
+| box held (`tests/test_loop.py`) | α 0.80 to 1.16, each integrator alone or both, delay 0.47 to 0.65 Ts; α 1.20 with both, to 0.60 Ts |
+| ψ (eigen-decomposition against impulse-response sum) | 2.886, error below 1e-12 % |
+| jitter-limited SNR at −3 dBFS, 5 / 20 / 200 ps | 88.4 / 76.4 / 56.4 dB |
 
-A gain of 2.5 would give 66.9 dB but overloads the quantizer at α 1.10 and 0.60 Ts
-(doc/failures.rst). `doc/jitter_terms.png` (made by `python3 -m kazrc.jitter`, from the analysis)
-shows the signal and loop jitter terms against the clock rate and the level count.
+The box holds −3 dBFS without quantizer overload at six in-band tones and three phases each
+(65536 cycles each, counted from cycle 256), the release of the integrators with the tone
+present, and recovery from −1 to 0 dBFS, all within 100 cycles. It covers warm-up: the code is
+frozen at power-up, res_high_po rises about 9.4% from −40 to 125 C, and calibrated at one end
+and run at the other α is 0.91 or 1.09, 0.85 to 1.16 with the calibration's own error.
+`doc/jitter_terms.png` (made by `python3 -m kazrc.jitter`, from the analysis) shows the signal
+and loop jitter terms against the clock rate and the level count.
 
 ## Calibration
 
@@ -63,9 +72,10 @@ After rst_n rises, calsar tests the code bits MSB first. Each trial holds C_rep 
 release on a falling edge so that a latch opens the reset switch on the next rising edge, lets the
 node charge towards vrefp through four Rin-type units for 12 cycles, clocks the detector on that
 edge only, and takes its answer one edge later. The threshold (the ladder midpoint, 0.900 V) sits
-half a code step above the nominal RC. A trial takes 17 cycles and done rises 67 cycles after
-reset is released. The flash and DAC clocks are gated off until then, so the detector's
-reference is not disturbed by the flash.
+half a code step above the nominal RC. While the node is held, each off unit of the C_rep bank
+has its plate tied to vrefn, so no charge from an earlier trial is left on it. A trial takes 17
+cycles and done rises 68 cycles after reset is released. The flash and DAC clocks are gated off
+until then, so the detector's reference is not disturbed by the flash.
 
 ## Results
 
