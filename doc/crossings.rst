@@ -49,17 +49,17 @@ Misses
 ------
 
 - **First calibration at ss_hot_rc_low.** The cal bench starts from ngspice's operating point
-  with the integrators in reset. At this corner that point has both op-amps latched with their
+  with the integrators in reset. At this corner that point had both op-amps latched with their
   outputs near 0.24 V: the reset switches tie each summing node to an output, so the input pair
-  is off, and the 5 µA bleed on the first-stage nodes does not pull them low enough against the
+  is off, and the 5 µA bleed on the first-stage nodes did not pull them low enough against the
   loads' leakage at 125 C to turn the output devices on. Through the CM sense attenuator to
-  vcm, the latched outputs pull the ladder midpoint, and with it the detector's reference, from
-  0.900 to 0.859 V, so every trial keeps its bit and the code is 15. Once done opens the
-  resets the op-amps leave the latch, and the calibration after the rst_n pulse finds 12, the
-  expected code. The start-up bench, which ramps the supply, does not land in the latch at this
-  corner. The mend is a stronger pull-down of the first-stage nodes while the integrator is in
-  reset; it changes the drawn op-amp and is listed in ``signoff/pending``
-  (``crossing_reset_latch``).
+  vcm, the latched outputs pulled the ladder midpoint, and with it the detector's reference,
+  from 0.900 to 0.859 V, so every trial kept its bit and the code was 15. The calibration after
+  the rst_n pulse found 12, the expected code. The bleed devices were shortened from L 1 to
+  0.25 µm (about 20 µA) in the schematic and the drawn int1, and the first calibration at this
+  corner then finds 12 (RC error 0.89%, ``signoff sim benches/outside.toml cal --corner
+  ss_hot_rc_low``). The case is kept as the project row ``cal_hot_low_rc`` (rc_cal at
+  ss_cold's process, supply and passives at 125 C). The table above is from before the fix.
 - **Op-amp tail at ss_hot_rc_low.** The constant-gm bias gives 81 µA with low resistors at
   125 C, against 56 µA at tt, so the tail's Vdsat grows and its margin falls to 0.070 V
   against the 0.1 V rule. It is listed in ``signoff/pending`` (``crossing_tail_headroom``).

@@ -250,3 +250,13 @@ Op-amp 1 margins unreadable in the extracted integrator
 The headroom bench read op-amp 1's devices by their schematic names inside int1, which the
 extraction renumbers. Op-amp 1's margins are now read on a copy of the op-amp cell in int1's
 DC network, next to the extracted int1, whose gain and bandwidth are still read at its nets.
+
+Reset-mode latch at slow transistors, 125 C and low passives
+------------------------------------------------------------
+
+At ss, 125 C with low resistors and capacitors, the cal bench's operating point had both
+op-amps latched with their outputs near 0.24 V while the integrators were in reset. The
+5 µA bleeds on the first-stage nodes lost to the loads' leakage at 125 C, and the latched
+outputs pulled the ladder midpoint 41 mV low through the CM sense attenuator, so the first
+calibration found code 15. The bleeds were shortened to L 0.25 µm (about 20 µA), and the
+first calibration at that corner finds the expected code 12.

@@ -458,9 +458,11 @@ foreach {nf u} {16 -18.0 8 -5.0 8 5.0 16 18.0} {
 foreach {nf u} {12 -15.2 8 0 12 15.2} {
     fet [nmos $nf 1] $nf $nl1 $u $y2 $gn
 }
-set sink [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 1 nf 1 guard 0]
+set sink [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.25 nf 1 guard 0]
 foreach u {-25.7 25.7} {
-    fet $sink 1 $nl1 $u [expr {$y2 + 1.0}] 1.275 0.5
+    fet $sink 1 0.54 $u [expr {$y2 + 1.0}] 1.275 0.5
+    # the short device's own gate contact below it is too small an island of metal1
+    orect metal1 [expr {$u - 0.35}] [expr {$y2 - 0.55}] [expr {$u + 0.35}] [expr {$y2 - 0.17}]
     orect metal2 [expr {$u - 0.8}] [expr {$y2 - 1.69}] [expr {$u + 0.8}] [expr {$y2 + 0.69}]
     orect metal1 [expr {$u - 0.48}] [expr {$y2 + 2.16}] [expr {$u + 0.48}] [expr {$y2 + $gn}]
 }
