@@ -163,7 +163,7 @@ from outp, outn, and cms apart from cmg) are joined by the level above.
   are mirrored about the centre, so every element has its centroid in the middle of the array.
   Rin p and n take the middle row of the two centre columns. The other 12 places of those
   columns and the two outer columns are shorted dummies on vss.
-- Resonator resistors: 9 + 9 narrow units (0.35 × 50.68 µm), three folded columns of three per
+- Resonator resistors: 9 + 9 narrow units (0.35 × 62.93 µm), three folded columns of three per
   side, with a dummy column at each end.
 - Capacitors: each side's C0 and its 15 bank units share one metal3 bottom plate (the output),
   two rows of units above C0 and two below. Each bit's units are paired with their point
@@ -175,19 +175,9 @@ from outp, outn, and cms apart from cmg) are joined by the level above.
   sinks split in halves and cross-coupled over two rows. The Miller capacitors sit above the
   rows and the CM sense network below.
 
-`signoff run signoff/int1.toml` (extracted layout, capacitance only, 1614 fF of wiring) finds
-no DRC error in the kit's KLayout deck or Magic's rules, matches 187 devices and 33 ports in
-LVS, and reads pm_int1 on the extraction:
-
-| Code | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| 0 | 75.7° | 74.4° | 78.9° | 69.0° |
-| 15 | 69.6° | 68.0° | 73.3° | 62.9° |
-
-The same loop1 bench on the schematic reads 78.3° and 72.7° at tt. In `signoff/kazrc.toml`
-int1 runs as its extraction: `signoff sim signoff/kazrc.toml noise --corner tt` reads
-51.3 µVrms at 125 C on it, against 51.2 µVrms on the schematic. The planted fault
-`tests/faults/dac_unit_wrong_sum.patch` lands the dp6 column on sump, and LVS catches it.
+The results of `signoff run signoff/int1.toml` are under Results. In `signoff/kazrc.toml` int1
+runs as its extraction in every bench that holds it, with no estimated wire loads. The planted
+fault `tests/faults/dac_unit_wrong_sum.patch` lands the dp6 column on sump, and LVS catches it.
 
 `doc/int1_layout.png` is the GDS that `make layout` writes, drawn by `make doc/int1_layout.png`.
 
@@ -195,12 +185,15 @@ int1 runs as its extraction: `signoff sim signoff/kazrc.toml noise --corner tt` 
 
 The project needs `signoff`, the sign-off command installed on this machine: only a run whose
 last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog,
-xschem, Magic and KLayout, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
+xschem, Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
 
     make main     # the whole IP converting a -3 dBFS, 1.9 MHz sine at tt on transistors: SNDR and build/spectrum.png
     make check    # install, build, pytest, signoff run on every configuration, then signoff/pending
 
-`make check` is what `.ci/run` calls. Both install the Python packages of `requirements.txt` first.
+`make check` is what `.ci/run` calls. Both install the Python packages of `requirements.txt`
+first. `make main` takes about 25 CPU minutes. Outside CI, `make warmup`, `make crossings` and
+`make tolerance` run the warm-up, crossing and simulator-setting comparisons above, and `make
+layout` draws int1 into `build/layout/`.
 
 ## Layout of the repository
 
@@ -210,7 +203,7 @@ xschem, Magic and KLayout, and the sky130A kit under `$PDK_ROOT` (default /opt/p
 | spice/ | hand-written upper levels: int1, int2, quantizer, dac, caldet, kazrc |
 | layout/ | the Magic script that draws int1, and the script of its picture |
 | rtl/ | calsar.sv |
-| benches/ | ngspice decks, their post scripts and the jitter command bench |
+| benches/ | ngspice decks, their post scripts, the jitter command bench, and the warm-up and crossing runs with their configuration (outside.toml) |
 | kazrc/ | loop and jitter analysis, SNDR, RC and invariant measurement, sinc2, bench stimulus |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
 | signoff/ | the locked limits, the sign-off configurations and the pending list |
