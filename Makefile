@@ -5,6 +5,9 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 PYTHON ?= python3
+# Four one-thread simulations at a time: with eight at once each whole-IP run took twice the
+# CPU time on the CI machine.
+SIGNOFF_JOBS ?= 4
 
 CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
@@ -85,7 +88,7 @@ test: setup all
 signoff: all layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
