@@ -165,7 +165,8 @@ says so and the part stands in ``signoff/pending``.
        lines; the whole-IP benches run at xtrtol 7 and gminsteps 0, which ``make tolerance``
        held against reltol 1e-4 (v2 within 5 mV up to the first differing code); the
        settling before the record fell from 64 to 24 cycles.
-     - CI CPU minutes in the README.
+     - CI CPU minutes in the README: 182 in the CI run it names, still over the 150 aim,
+       because the whole-IP and calibration runs grew with the changes of this review.
    * - FC5
      - minor
      - The power bench subtracted the power that vrefn sinks.

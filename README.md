@@ -79,76 +79,130 @@ until then, so the detector's reference is not disturbed by the flash.
 
 ## Results
 
-Figures from the `signoff run signoff/kazrc.toml` of `.ci/run` on a clean clone, on
-2026-12-20, all from the schematic (xschem netlists with junction areas and estimated wire
-loads; no block is drawn yet). Each row is judged at the corners of the specification's
-limits: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, low R and C), ss_hot (1.71 V, 125 C, high R
-and C) and ff_hot (1.89 V, 125 C, low R and C). A transient carries no device noise.
+Figures from the `signoff run` of `.ci/run` on a clean clone of 653dc24 on 2026-12-21. int1 runs
+as its extracted layout (capacitance only) wherever it appears, and every other block as its
+schematic (xschem netlists with junction areas and estimated wire loads); signoff's own table
+calls the models configuration's figures schematic ones. Each row is judged at the corners of
+the specification's limits: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, low R and C), ss_hot
+(1.71 V, 125 C, high R and C) and ff_hot (1.89 V, 125 C, low R and C). A transient carries no
+device noise.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| conversion_tt, conversion: SNDR, −3 dBFS, 1.9 MHz, 5 ps jitter | ≥ 60 dB | 62.9 | 65.9 | 65.9 | 62.5 | tran |
+| conversion_tt, conversion: SNDR, −3 dBFS, 1.9 MHz, 5 ps jitter | ≥ 60 dB | 62.84 | 63.44 | 62.60 | 62.50 | tran |
 | dac_nrz: DAC violations | 0 | 0 | 0 | 0 | 0 | tran |
-| peak of v2 between samples (printed) | | 556 mV | 576 mV | 587 mV | 573 mV | tran |
-| rc_cal: passive RC error after calibration | ≤ 8% | 0.85% | 1.83% | 4.18% | 0.94% | cal |
-| RC error before calibration, at code 6 (printed) | | 0.85% | 28.2% | 33.9% | 20.8% | cal |
-| code found / code the passive RC calls for | | 6 / 6 | 15 / 15 | 0 / 1 | 12 / 12 | cal |
-| rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 3.19% | | | | cal |
+| code changes after done, in the conversion (printed) |  | 0 | 0 | 0 | 0 | tran |
+| peak of v2 between samples (printed) |  | 535 mV | 516 mV | 580 mV | 520 mV | tran |
+| rc_cal: passive RC error after calibration, calibrated instances | ≤ 8% | 0.84% | 1.47% | 3.93% | 0.96% | cal |
+| RC error before calibration, at code 6 (printed) |  | 0.8% | 28.2% | 33.9% | 20.8% | cal |
+| code found / code the passive RC calls for |  | 6 / 6 | 15 / 15 | 0 / 1 | 12 / 12 | cal |
+| rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 1.70% |  |  |  | cal |
 | cal_cycles | ≤ 128 | 68 | 68 | 68 | 68 | cal |
 | code_frozen: code changes after done | 0 | 0 | 0 | 0 | 0 | cal |
-| unknown levels at calsar's inputs (printed) | | 0 | 0 | 0 | 0 | cal |
+| cal_repeat: second calibration differs (project row) | 0 | 0 | 0 | 0 | 0 | cal |
+| cal_repeat_mismatch, 10 samples at tt (project row) | 0 | 0 |  |  |  | cal |
+| cal_hot_low_rc: rc_cal at ss, 1.71 V, 125 C, low R and C (project row) | ≤ 8% |  | 0.89% |  |  | cal |
+| unknown levels at calsar's inputs (printed) |  | 0 | 0 | 0 | 0 | cal |
+| off replica plates' spread at a charge's start (printed) |  | 7 mV | 5 mV | 7 mV | 9 mV | cal |
 | cal_monotonic | 1 | 1 | 1 | 1 | 1 | codes |
-| noise, at 125 C, .noise estimate | ≤ 70 µVrms | 50.5 | 47.3 | 53.8 | 46.9 | noise |
-| pm_int1, codes 0 / 15 | ≥ 55° | 85.9 / 80.0 | 84.4 / 78.3 | 91.3 / 86.1 | 81.0 / 75.4 | loop1 |
-| pm_cmfb1, codes 0 / 15 | ≥ 45° | 68.1 / 67.6 | 66.1 / 65.6 | 73.0 / 72.3 | 58.7 / 58.3 | loop1 |
-| pm_int2, codes 0 / 15 | ≥ 55° | 75.8 / 72.7 | 74.1 / 70.9 | 79.4 / 76.4 | 72.7 / 69.4 | loop2 |
-| pm_cmfb2, codes 0 / 15 | ≥ 45° | 72.6 / 72.4 | 71.8 / 71.5 | 82.6 / 82.4 | 68.7 / 68.6 | loop2 |
-| startup: settling after a 1 µs and a 100 µs ramp | ≤ 2 µs | 0 | 0.0001 | 0 | 0 | startup |
-| bias current at the end of start-up (printed) | 25 to 100 µA | 55.6 | 57.1 | 57.5 | 80.1 | startup |
-| power, converting | ≤ 8 mW | 5.99 mW (5.84 supply, 0.16 references) | | | | power |
-| jitter_psi: ψ eigen against impulse sum | ≤ 0.1% | 1e-14 % | | | | jitter (analysis) |
+| noise, at 125 C, .noise estimate, int1 extracted | ≤ 70 µVrms | 54.7 | 51.3 | 57.0 | 52.2 | noise |
+| pm_int1, codes 0 / 15, int1 extracted | ≥ 55° | 76.5 / 70.3 | 75.1 / 68.7 | 79.7 / 74.0 | 69.8 / 63.7 | loop1 |
+| pm_cmfb1, codes 0 / 15, return ratio, int1 extracted | ≥ 45° | 63.1 / 62.8 | 61.2 / 60.8 | 66.2 / 65.9 | 53.6 / 53.5 | loop1 |
+| pm_int2, codes 0 / 15 | ≥ 55° | 64.7 / 62.0 | 62.6 / 59.8 | 67.8 / 65.2 | 59.5 / 56.7 | loop2 |
+| pm_cmfb2, codes 0 / 15, return ratio | ≥ 45° | 66.6 / 66.4 | 65.0 / 64.8 | 70.2 / 70.1 | 57.0 / 56.8 | loop2 |
+| opamp_headroom: worst Vds − Vdsat of the op-amps' current sources (project row) | ≥ 0.1 V | 0.144 | 0.113 | 0.118 | 0.121 | headroom |
+| opamp_gbw: loaded GBW, worse op-amp (project row) | ≥ 300 MHz | 404 | 526 | 308 | 476 | headroom |
+| opamp_swing: op-amp 2 output stage at 0.4 V per side (project row) | ≥ 0 V | 0.232 | 0.198 | 0.074 | 0.182 | headroom |
+| opamp_gain: loaded DC gain, worse op-amp (stretch row) | ≥ 50 dB | 48.6 | 48.9 | 47.9 | 45.2 | headroom |
+| quant_bubbles, quant_thresholds (project rows) | 0, ≤ 35.7 mV | 0, 18.8 mV | 0, 15.5 mV | 0, 19.6 mV | 0, 21.9 mV | quant |
+| startup: settling after a 1 µs and a 100 µs ramp | ≤ 2 µs | 0.0 | 0.0 | 0.0 | 0.0 | startup |
+| power, converting | ≤ 8 mW | 6.55 mW |  |  |  | power |
+| jitter_psi: ψ eigen against impulse sum | ≤ 0.1% | 2e-14 % |  |  |  | jitter (analysis) |
 
-The common-mode margins come from the response to the vcm reference, T = H/(1 − H), because
-the CMFB loop closes inside the op-amp cell, out of reach of a probe at its pins. In a work
-copy with a Tian probe inside the op-amp the margin read 6 to 15° lower (52.9° at ss_hot for
-int1 at code 0), which still meets 45°. The op-amp's own DC gain is 47 dB loaded and 49.3 dB
-unloaded at ff_hot, under the plan's 50 dB.
+The common-mode margins are Tian return ratios with the CM loop broken between cms and cmg,
+the one point it passes, which int1 and int2 bring out as ports for the level above to join.
+The op-amps' loaded DC gain is printed by the headroom bench against the plan's 50 dB as a
+stretch row; op-amp 1 reads 45.2 dB at ff_hot and stays under it.
 
-A 1024-cycle record of second-order shaped noise scatters by about 1.5 dB rms around its
-mean SNDR (20 behavioural records at this loop: 66.3 ± 1.4 dB), so one transistor record
-carries that uncertainty.
-
-`doc/spectrum_tt.png` is the output spectrum of the tt record of that run, written by
-`benches/tran_post.py` (schematic, transistors, Hann window over the raw record, so the
-tone's own skirt shows beside it).
+`doc/spectrum_tt.png` is the output spectrum of the tt record of the tran bench (62.84 dB, the
+record of that run), drawn by `benches/tran_post.py` with `KAZRC_PLOT` set, as `make main` does
+(schematic with int1 extracted, Hann window over the raw record, so the tone's own skirt shows
+beside it).
 
 Rows on the model (sndr, agreement, jitter_prediction and the stretch rows) and the logic rows
-are not built yet; they stand in `signoff/pending`.
+are not built yet; they stand in `signoff/pending` with the crossing that still misses.
+
+### First integrator, extracted
+
+`signoff run signoff/int1.toml` in the same CI run: zero DRC errors in the kit's KLayout deck
+and Magic's rules, LVS match (187 devices and 33 ports), 1613 fF of extracted wiring, and pm_int1 on the
+extraction:
+
+| Code | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0 | 76.5° | 75.1° | 79.7° | 69.8° |
+| 15 | 70.3° | 68.7° | 74.0° | 63.7° |
+
+### Warm-up
+
+`make warmup` (outside CI, `benches/warmup.py`, at the tt process, schematic with int1
+extracted, run on 653dc24) calibrates at −40 C and converts at 125 C with that code held, and
+the reverse. Both conversions meet 60 dB. The
+calsar search runs as in the product, and a bench-side wrapper (`benches/warmup_hold.sv`)
+holds the other run's code once done rises.
+
+| Calibrated at | Code | RC error at calibration | Converted at | SNDR | Peak of v2 | DAC violations |
+|---|---|---|---|---|---|---|
+| −40 C | 7 | 1.13% | 125 C | 61.16 dB | 515 mV | 0 |
+| 125 C | 5 | 0.32% | −40 C | 63.99 dB | 530 mV | 0 |
+
+### Crossings
+
+`make crossings` ran each block's shortest bench at the four crossings of the ranges;
+`doc/crossings.rst` holds the table, run before the reset-mode bleed below was strengthened.
+The conversion met 60 dB at all four (61.1 to 64.7 dB).
+The first calibration at ss, 125 C with low passives found code 15 because the op-amps' reset
+operating point latched low; a stronger reset-mode bleed mended it, and the case is now the
+project row cal_hot_low_rc. The op-amp tail's saturation margin at that crossing is 0.070 V
+against 0.1 V, and stands in `signoff/pending`.
+
+### Simulator settings
+
+`make tolerance` (`kazrc/tolerance.py`) holds the whole-IP decks' settings against a run at
+reltol 1e-4: over the first 64 cycles after calibration at tt (schematic, int1 as its
+schematic, since it runs ngspice outside signoff), v2 at every sampling instant stays within
+0.98 mV of the tight run up to the first differing output code (cycle 14), against a 5 mV
+limit, in a run made before the reset-mode bleed was strengthened. The settings kept are `set
+xtrtol=7` and `option gminsteps=0`; the tight run took 4.63 CPU minutes and the kept settings
+1.58. reltol 2e-3 was dropped because in an earlier comparison on the first cut it moved the
+calibration code from 6 to 5.
 
 ### Run time
 
-Before the record length was fixed, a 64-cycle slice of the whole IP converting after
-calibration was timed: 112 CPU s at tt and 104 CPU s at ss (1.71 V, −40 C, nominal R and C),
-about 1.7 s a cycle, on one core while five other runs shared the machine. The record is 1024
-cycles after calibration and 64 settling cycles. CPU minutes per run in the CI run (one core
-each, eight at a time):
+The `.ci/run` of that clean clone took 49.3 minutes of wall time and 182 CPU minutes (user and system time of every process it started, from `/usr/bin/time -v`) on this 8-core machine, with signoff running four one-thread simulations at a time (`SIGNOFF_JOBS` in the Makefile). Minutes of each simulation, from its deck's and its log's file times; each runs on one thread, so with no more runs than cores that is about its CPU time:
 
-| Bench | Runs | Minutes a run | minutes set |
-|---|---|---|---|
-| tran | 4 corners | 36.4 to 42.3 | 85 |
-| power | tt | 9.2 | 20 |
-| cal | 4 corners and 10 mismatch samples at tt | 5.9 to 7.7 | 16 |
-| startup | 4 corners, two ramps each | 0.5 to 0.7 | 2 |
-| codes | 4 corners | 0.1 to 0.4 | 1 |
-| loop1, loop2 | 4 corners at codes 0 and 15 | about 0.2 | 1 |
-| noise | 4 corners at 125 C | about 0.2 | 1 |
-| jitter | once | about 0.1 | 1 |
-| planted fault (cal at 4 corners) | 4 | 7.3 in all | |
+| Configuration | Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|---|
+| kazrc | tran | 4 | 23.48 to 26.63 | 100.6 |
+| kazrc | cal | 15 | 2.27 to 3.31 | 43.4 |
+| kazrc | planted faults (startup and cal, four corners each) | 8 | 1.73 to 2.35 | 16.2 |
+| kazrc | startup | 4 | 2.00 to 2.10 | 8.2 |
+| kazrc | power | 1 | 5.15 to 5.15 | 5.2 |
+| kazrc | quant | 4 | 0.78 to 1.05 | 3.6 |
+| kazrc | codes | 4 | 0.25 to 0.30 | 1.1 |
+| int1 | loop1 | 8 | 0.04 to 0.07 | 0.5 |
+| kazrc | loop1 | 8 | 0.03 to 0.07 | 0.4 |
+| kazrc | headroom | 4 | 0.04 to 0.07 | 0.2 |
+| kazrc | noise | 4 | 0.03 to 0.04 | 0.1 |
+| kazrc | loop2 | 8 | 0.01 to 0.01 | 0.1 |
 
-The whole CI run took 59.5 minutes of wall time and 288 CPU minutes on eight cores. That is
-over the 30-minute aim and the 200 CPU minutes that would keep a two-core machine inside two
-hours, because each whole-IP cycle costs about 1.7 s in ngspice with the kit's models.
+No simulation ran for 30 minutes; the longest was the tran run at ss_cold. pytest, the netlists,
+the layout and int1's DRC, LVS and extraction make up the rest.
 
+That is over the 150 CPU minutes that keep a two-core machine inside CI's two hours. The
+whole-IP transient and the calibration bench cost about twice what they cost in work runs of
+the same benches before the loop change, the new op-amp and the extracted int1 came in (12.2
+and 0.8 CPU minutes at tt); which of the three carries the increase was not measured. Cutting that cost without a weaker check is still open.
 
 ## First integrator layout
 
