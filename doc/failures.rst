@@ -260,3 +260,26 @@ op-amps latched with their outputs near 0.24 V while the integrators were in res
 outputs pulled the ladder midpoint 41 mV low through the CM sense attenuator, so the first
 calibration found code 15. The bleeds were shortened to L 0.25 µm (about 20 µA), and the
 first calibration at that corner finds the expected code 12.
+
+Short bleed device's gate contact too small
+-------------------------------------------
+
+Redrawn at L 0.25 µm, the bleed devices' own gate contact under the device left a metal1
+island of about 0.05 µm², under the 0.083 µm² minimum area (met1.6 in Magic's rules, m1.6 in
+KLayout's). The script now paints a metal1 pad over that contact, and int1 is clean again.
+
+Start-up fault that patched the schematic and simulated the old netlist
+-----------------------------------------------------------------------
+
+The planted fault that leaves the bias start-up device out patches ``cells/bias/bias.sch``,
+but its entry had no build step, so the faulted copy simulated the netlist built before the
+patch and the start-up row did not fail (first clean-clone CI run of this change). The fault
+now rebuilds the netlists (``build = "make netlists"``), and the start-up row fails under it
+at every corner.
+
+Power bench timed out
+---------------------
+
+The power bench's time limit was twice a run measured before int1 ran as its extraction, and
+in the first clean-clone CI run of this change it stopped after 6 minutes with no figure. Its
+limit is now 14 minutes, twice the loaded run; the next CI run took 5.2 minutes.

@@ -8,6 +8,11 @@ integrator by Rz and a second set of DAC resistors, and a resonator resistor Rg 
 second integrator's output back into op-amp 1's summing nodes. The resonator moves the
 NTF's two zeros from DC to 1.17 MHz, inside the 2 MHz band.
 
+Every figure in this note comes from the loop analysis, not from a circuit: the linear model
+and the sampled behavioural runs of ``kazrc/loop.py`` and ``kazrc/modulator.py``, as
+``tests/test_loop.py`` and ``python3 benches/jitter.py`` run them. Transistor figures are in
+the README.
+
 Element form
 ------------
 
