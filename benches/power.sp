@@ -53,7 +53,7 @@ set xtrtol=7
 option gminsteps=0
 
 save v(done) v(vdd) v(vrefp) v(vrefn) i(vsup) i(vrp) i(vrn)
-tran 0.5n 3.6u
+tran 1n 3.6u
 meas tran tdone when v(done)=0.9 rise=1
 let tstart = tdone + 5 * 12.5n
 let tstop = tstart + 200 * 12.5n

@@ -43,15 +43,18 @@ set num_threads=1
 save vsense#branch v1p v1n v2p v2n
 let worst = 0
 let ramp = 1e-6
+let tstep = 2e-9
 let case = 0
 while case < 2
   if case = 1
     let ramp = 100e-6
+    * 20 ns steps on the slow ramp, 1% of the settling limit
+    let tstep = 20e-9
     alterparam tramp = 100u
     reset
   end
   let tend = ramp + 5e-6
-  tran 2n $&tend uic
+  tran $&tstep $&tend uic
   let from = ramp + 4.5e-6
   let ib = i(vsense)
   let cm1 = (v(v1p)+v(v1n))/2

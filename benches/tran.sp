@@ -56,7 +56,7 @@ save v(done) v(code0) v(code1) v(code2) v(code3) v(dout0) v(dout1) v(dout2) v(do
 + v(xdut.v2p) v(xdut.v2n) v(xdut.clkd)
 + v(xdut.dp0) v(xdut.dn0) v(xdut.dp1) v(xdut.dn1) v(xdut.dp2) v(xdut.dn2) v(xdut.dp3) v(xdut.dn3)
 + v(xdut.dp4) v(xdut.dn4) v(xdut.dp5) v(xdut.dn5) v(xdut.dp6) v(xdut.dn6)
-tran 0.5n 14.05u
+tran 1n 14.05u
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 let u0 = v(xdut.dp0) - v(xdut.dn0)
 let u1 = v(xdut.dp1) - v(xdut.dn1)

@@ -18,6 +18,7 @@ TS = 12.5e-9
 CYCLES = 64  # compared after done
 LIMIT = 5e-3  # V, largest v2 deviation allowed before the first differing code
 REFERENCE = ["option reltol=1e-4"]
+REFERENCE_STEP = "0.5n"  # the tight run's largest time step
 SAME_SETTINGS = [ROOT / "benches" / "power.sp"]  # whole-IP decks that run with the tran deck's settings
 SETTING = re.compile(r"^\s*(set\s+xtrtol\b|option\s+(gminsteps|reltol)\b)", re.IGNORECASE)
 NAMES = ["done", "code0", "code1", "code2", "code3"] + [f"dout{k}" for k in range(7)] + ["v2", "clkd"] + \
@@ -30,7 +31,22 @@ def deck_settings(deck):
     return [line.strip() for line in deck.splitlines() if SETTING.match(line)]
 
 
-def variant(deck, settings, stop):
+# The flash's output latches and the DAC latches hold their power-up state until done, and each
+# run's operating point picks that state by its own path (a .nodeset does not hold it), so every
+# run starts from code 0, held by .ic while the operating point is found.
+POWER_UP = [".ic " + " ".join(f"v(xdut.q{k})=0 v(xdut.xquant.qb{k})=1.8 v(xdut.xdac.xunit{k}.a)=0"
+                                   for k in range(7))]
+
+
+def tran_step(deck):
+    """The time step of a deck's tran line, which is also its largest internal step."""
+    lines = [line.split() for line in deck.splitlines() if line.strip().startswith("tran ")]
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise ValueError("the deck needs exactly one tran line of the form 'tran STEP STOP'")
+    return lines[0][1]
+
+
+def variant(deck, settings, stop, step=None):
     """The deck with its own settings replaced, absolute paths, and a shorter run."""
     lines = [line for line in deck.splitlines() if not SETTING.match(line)]
     out = []
@@ -42,12 +58,14 @@ def variant(deck, settings, stop):
             continue
         if line.startswith(".include build/"):
             line = f".include {ROOT}/{line.split()[1]}"
+        if line.strip().lower() == ".control":
+            out.extend(POWER_UP)
         if line.strip().startswith("tran "):
             words = line.split()
             if len(words) != 3:
                 raise ValueError(f"unexpected tran line {line!r}")
             out.extend(settings)
-            line = f"tran {words[1]} {stop:.4g}"
+            line = f"tran {step or words[1]} {stop:.4g}"
         out.append(line)
     if not any(line.startswith("tran ") for line in out):
         raise ValueError("the deck has no tran line")
@@ -61,6 +79,7 @@ class Run:
     cpu_s: float = 0.0
     time: np.ndarray = None
     wave: dict = None
+    step: str = None
 
 
 def simulate(run, deck, folder):
@@ -128,21 +147,25 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "tolerance"))
     parser.add_argument("--stop", type=float, default=1.9e-6, help="end of each run, s")
     parser.add_argument("--extra", action="append", default=[],
-                        help="another candidate, its setting lines joined by ';'")
+                        help="another candidate, its setting lines joined by ';', 'step 1n' for its tran step")
     args = parser.parse_args(argv)
 
     deck = Path(args.deck).read_text()
     for other in SAME_SETTINGS:
-        if deck_settings(other.read_text()) != deck_settings(deck):
+        text = other.read_text()
+        if deck_settings(text) != deck_settings(deck) or tran_step(text) != tran_step(deck):
             raise SystemExit(f"{other.name} does not hold the settings of {Path(args.deck).name}")
-    runs = [Run("reference", REFERENCE), Run("deck", deck_settings(deck))]
+    runs = [Run("reference", REFERENCE, step=REFERENCE_STEP), Run("deck", deck_settings(deck), step=tran_step(deck))]
     for number, extra in enumerate(args.extra, start=1):
-        runs.append(Run(f"extra{number}", [part.strip() for part in extra.split(";") if part.strip()]))
+        parts = [part.strip() for part in extra.split(";") if part.strip()]
+        steps = [part.split()[1] for part in parts if part.startswith("step ")]
+        settings = [part for part in parts if not part.startswith("step ")]
+        runs.append(Run(f"extra{number}", settings, step=steps[-1] if steps else tran_step(deck)))
     if len(runs) > 3:
         raise SystemExit("at most three runs at a time")
     out = Path(args.out)
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = [pool.submit(simulate, run, variant(deck, run.settings, args.stop), out / run.name) for run in runs]
+        jobs = [pool.submit(simulate, run, variant(deck, run.settings, args.stop, run.step), out / run.name) for run in runs]
         for job in jobs:
             job.result()
 
@@ -152,14 +175,14 @@ def main(argv=None):
     status = 0
     for run in runs:
         if run is runs[0]:
-            lines.append(f"{run.name:10} {run.cpu_s / 60:8.2f} {'':>9} {'':>10}  {'; '.join(run.settings)}")
+            lines.append(f"{run.name:10} {run.cpu_s / 60:8.2f} {'':>9} {'':>10}  {'; '.join(run.settings + ['step ' + run.step])}")
             continue
         try:
             result = compare(runs[0], run)
         except ValueError as error:
             if run.name == "deck":
                 status = 1
-            lines.append(f"{run.name:10} {run.cpu_s / 60:8.2f} {'':>9} {'':>10}  {'; '.join(run.settings)}  "
+            lines.append(f"{run.name:10} {run.cpu_s / 60:8.2f} {'':>9} {'':>10}  {'; '.join(run.settings + ['step ' + run.step])}  "
                          f"FAIL ({error})")
             continue
         verdict = "pass" if result.worst_mv <= 1e3 * LIMIT else "FAIL"
@@ -167,7 +190,7 @@ def main(argv=None):
             status = 1
         first = "none" if result.first_differing < 0 else str(result.first_differing)
         lines.append(f"{run.name:10} {run.cpu_s / 60:8.2f} {result.worst_mv:9.3f} {first:>10}  "
-                     f"{'; '.join(run.settings)}  {verdict} (code {result.code}, done {result.done_ns:.1f} ns)")
+                     f"{'; '.join(run.settings + ['step ' + run.step])}  {verdict} (code {result.code}, done {result.done_ns:.1f} ns)")
     report = "\n".join(lines) + "\n"
     (out / "report.txt").write_text(report)
     print(report, end="")

@@ -22,6 +22,17 @@ def test_settings_are_replaced_before_the_tran_line():
     assert "set xtrtol=7" not in lines and "option klu" in lines
     assert lines[lines.index("tran 0.5n 1.9e-06") - 1] == "option reltol=1e-4"
     assert lines[1] == f".include {tolerance.ROOT}/build/sim/opamp.spice"
+    assert lines[lines.index(".control") - 1] == tolerance.POWER_UP[-1]
+
+
+def test_step_is_read_and_replaced():
+    assert tolerance.tran_step(DECK) == "0.5n"
+    lines = tolerance.variant(DECK, [], 2e-6, "1n").splitlines()
+    assert "tran 1n 2e-06" in lines and "tran 0.5n 2e-06" not in lines
+    with pytest.raises(ValueError):
+        tolerance.tran_step(DECK.replace("tran 0.5n 14.05u", "tran 0.5n 14.05u 0 1n"))
+    with pytest.raises(ValueError):
+        tolerance.tran_step(DECK.replace("tran 0.5n 14.05u\n", ""))
 
 
 def fake_run(name, v2_offset=0.0, flip_at=None, code=6):
