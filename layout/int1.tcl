@@ -352,11 +352,12 @@ rect viali [expr {$xcode0 + 0.3}] [expr {$ytap - 0.1}] [expr {$xcode1 - 0.3}] [e
 rect metal1 [expr {$xcode0 + 0.2}] [expr {$ytap - 0.2}] [expr {$xcode1 - 0.2}] [expr {$ytap + 0.2}]
 
 # OP-AMP
-# Rows from the top: the p-channel row in one n-well, then the input pair with the error pair,
-# the tail with the error tail and the input-stage sinks, and the output sinks, split in two
-# halves each and cross-coupled over two rows. Sources run on metal2 straps along the bottom of
-# each row, drains along the top, and the gates on a metal1 bar above. Metal3 runs across and
-# metal4 runs down; the compensation and CM-sense passives sit above and below the rows.
+# Rows from the top: the p-channel row in one n-well under the compensation, then the input
+# pair with the error pair, the tail with the error tail and the input-stage sinks, and the
+# output sinks, split in two halves each and cross-coupled over two rows. Every finger is 20 um
+# wide. Sources run on metal2 straps near the bottom of each row, drains near the top, and the
+# gates on a metal1 bar above. Metal3 runs across and metal4 runs down; the CM-sense passives
+# sit below the rows.
 proc o {u} { return [expr {$::xc + $u}] }
 proc orect {layer u1 y1 u2 y2} {
     if {$u1 > $u2} { set t $u1; set u1 $u2; set u2 $t }
@@ -381,7 +382,9 @@ proc oplabel {name layer u y} {
 }
 
 # each device is centred on (u, yd): sources at yd - sd, drains at yd + sd
-proc fet {cell nf pitch u yd gate {sd 1.5}} {
+set strap 9.0
+proc fet {cell nf pitch u yd gate {sd ""}} {
+    if {$sd eq ""} { set sd $::strap }
     place $cell [o $u] $yd
     set u0 [expr {$u - $nf * $pitch / 2.0}]
     set un [expr {$u + $nf * $pitch / 2.0}]
@@ -401,7 +404,7 @@ proc gate {b u yg} {
 # a diode: drain strap up to the gate bar beside the first finger
 proc diode {nf pitch u yd gate} {
     set ug [expr {$u - $nf * $pitch / 2.0 + $pitch / 2.0}]
-    orect metal2 [expr {$ug - 0.16}] [expr {$yd + 1.5}] [expr {$ug + 0.16}] [expr {$yd + $gate + 0.5}]
+    orect metal2 [expr {$ug - 0.16}] [expr {$yd + $::strap}] [expr {$ug + 0.16}] [expr {$yd + $gate + 0.5}]
     gate 2 $ug [expr {$yd + $gate}]
 }
 proc tap {type u1 u2 y} {
@@ -420,73 +423,90 @@ proc omim {u1 y1 u2 y2} {
     orect metal4 [expr {$u1 + 0.1}] [expr {$y1 + 0.1}] [expr {$u2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-set nl1 [expr {1.29}]
+set nl1 1.29
 set nl05 0.79
-proc nmos {nf l} { return [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l $l nf $nf guard 0] }
-proc nlvt {nf} { return [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf $nf guard 0] }
-proc plvt {nf} { return [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 5 l 0.5 nf $nf guard 0] }
-set gn 2.775
-set gp 2.82
+proc nmos {nf l} { return [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 20 l $l nf $nf guard 0] }
+proc nlvt {nf} { return [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 20 l 0.5 nf $nf guard 0] }
+proc plvt {nf} { return [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 20 l 0.5 nf $nf guard 0] }
+set gn 10.275
+set gp 10.32
+set sd $strap
 set yp 190.0
-set y1 172.0
-set y2 156.0
-set y3 140.0
-set y4 124.0
+set y1 164.0
+set y2 138.0
+set y3 112.0
+set y4 86.0
+set ycm 45.0
+set ytop [expr {$ycm + 21.0}]
+set ybot [expr {$ycm - 21.0}]
 
 # p-channel row: M5P M3P MP1 | MP2 M3N M5N, sources on one vdd strap
-foreach {nf u} {28 -30.5 12 -11.5 4 -3.5 4 3.5 12 11.5 28 30.5} {
+foreach {nf u} {7 -30.0 3 -15.0 1 -7.5 1 7.5 3 15.0 7 30.0} {
     fet [plvt $nf] $nf $nl05 $u $yp $gp
 }
-orect metal2 -42.4 [expr {$yp - 1.69}] 42.4 [expr {$yp - 1.31}]
-orect nwell -43.5 184.8 43.5 194.2
-tap n -42.5 42.5 185.6
-foreach u {-42.2 42.2} {
-    vw metal1 $u 185.6 [expr {$yp - 1.5}] 0.32
-    via1 [o $u] [expr {$yp - 1.5}]
+orect metal2 -34.2 [expr {$yp - $sd - 0.19}] 34.2 [expr {$yp - $sd + 0.19}]
+# 20 um fingers need an n-tap above the row too, to stay within 15 um of one (LU.3)
+orect nwell -35.5 [expr {$yp - 12.7}] 35.5 [expr {$yp + 12.5}]
+set ynt [expr {$yp - 11.9}]
+tap n -34.5 34.5 $ynt
+tap n -34.5 34.5 [expr {$yp + 11.6}]
+foreach u {-34.0 34.0} {
+    vw metal1 $u $ynt [expr {$yp + 11.6}] 0.32
+    via1 [o $u] [expr {$yp - $sd}]
 }
-oplabel vdd metal2 0 [expr {$yp - 1.5}]
-diode 4 $nl05 -3.5 $yp $gp
-diode 4 $nl05 3.5 $yp $gp
+oplabel vdd metal2 0 [expr {$yp - $sd}]
+diode 1 $nl05 -7.5 $yp $gp
+diode 1 $nl05 7.5 $yp $gp
 set ygp [expr {$yp + $gp}]
-orect metal1 -16.0 [expr {$ygp - 0.115}] -2.0 [expr {$ygp + 0.115}]
+orect metal1 -16.0 [expr {$ygp - 0.115}] -7.3 [expr {$ygp + 0.115}]
+orect metal1 10.8 [expr {$ygp - 0.115}] 16.0 [expr {$ygp + 0.115}]
 
-# input pair and error pair
-foreach {nf u} {16 -18.0 8 -5.0 8 5.0 16 18.0} {
+# input pair and error pair, the error pair's gate bars stretched to the side for a contact
+foreach {nf u} {4 -15.0 2 -7.5 2 7.5 4 15.0} {
     fet [nlvt $nf] $nf $nl05 $u $y1 $gn
 }
-# tail, error tail and input-stage sinks; the 2 um sinks sit 1 um high, their drains in line
-foreach {nf u} {12 -15.2 8 0 12 15.2} {
+set ygn [expr {$y1 + $gn}]
+orect metal1 -10.66 [expr {$ygn - 0.115}] -7.5 [expr {$ygn + 0.115}]
+orect metal1 7.5 [expr {$ygn - 0.115}] 10.66 [expr {$ygn + 0.115}]
+
+# tail halves, error tail and input-stage sinks; the 2 um sinks sit high, their drains in line
+foreach {nf u} {3 -12.5 2 0 3 12.5} {
     fet [nmos $nf 1] $nf $nl1 $u $y2 $gn
 }
 set sink [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.25 nf 1 guard 0]
-foreach u {-25.7 25.7} {
-    fet $sink 1 0.54 $u [expr {$y2 + 1.0}] 1.275 0.5
+set ysink [expr {$y2 + $sd - 0.5}]
+foreach u {-20.0 20.0} {
+    fet $sink 1 0.54 $u $ysink 1.275 0.5
     # the short device's own gate contact below it is too small an island of metal1
-    orect metal1 [expr {$u - 0.35}] [expr {$y2 - 0.55}] [expr {$u + 0.35}] [expr {$y2 - 0.17}]
-    orect metal2 [expr {$u - 0.8}] [expr {$y2 - 1.69}] [expr {$u + 0.8}] [expr {$y2 + 0.69}]
-    orect metal1 [expr {$u - 0.48}] [expr {$y2 + 2.16}] [expr {$u + 0.48}] [expr {$y2 + $gn}]
+    orect metal1 [expr {$u - 0.35}] [expr {$ysink - 1.55}] [expr {$u + 0.35}] [expr {$ysink - 1.17}]
+    orect metal2 [expr {$u - 0.3}] [expr {$y2 - $sd - 0.19}] [expr {$u + 0.3}] [expr {$ysink - 0.31}]
+    orect metal1 [expr {$u - 0.48}] [expr {$ysink + 1.16}] [expr {$u + 0.48}] [expr {$y2 + $gn}]
 }
-orect metal1 -26.0 [expr {$y2 + $gn - 0.115}] 26.0 [expr {$y2 + $gn + 0.115}]
+orect metal1 -20.3 [expr {$y2 + $gn - 0.115}] 20.3 [expr {$y2 + $gn + 0.115}]
+
 # output sinks, cross-coupled: M6P a | MB0 | M6N a over M6N b | M6P b
-foreach {nf u} {20 -17.8 4 0 20 17.8} {
+foreach {nf u} {5 -9.0 1 0 5 9.0} {
     fet [nmos $nf 1] $nf $nl1 $u $y3 $gn
 }
-diode 4 $nl1 0 $y3 $gn
-orect metal1 -30.5 [expr {$y3 + $gn - 0.115}] 30.5 [expr {$y3 + $gn + 0.115}]
-foreach {nf u} {20 -17.8 20 17.8} {
+diode 1 $nl1 0 $y3 $gn
+orect metal1 -12.0 [expr {$y3 + $gn - 0.115}] 12.0 [expr {$y3 + $gn + 0.115}]
+foreach {nf u} {5 -9.0 5 9.0} {
     fet [nmos $nf 1] $nf $nl1 $u $y4 $gn
 }
-orect metal1 -30.5 [expr {$y4 + $gn - 0.115}] 30.5 [expr {$y4 + $gn + 0.115}]
+orect metal1 -12.0 [expr {$y4 + $gn - 0.115}] 12.0 [expr {$y4 + $gn + 0.115}]
 
 # vss: source straps of the three lower rows, the taps, and a metal4 spine on the left
-foreach y [list $y2 $y3 $y4] {
-    orect metal2 -43.2 [expr {$y - 1.69}] 31.0 [expr {$y - 1.31}]
-    up 2 4 -43.0 [expr {$y - 1.5}]
+foreach y [list $y2 $y3 $y4] right {20.3 12.4 12.4} {
+    orect metal2 -43.2 [expr {$y - $sd - 0.19}] $right [expr {$y - $sd + 0.19}]
+    up 2 4 -43.0 [expr {$y - $sd}]
 }
-foreach y [list [expr {$y1 - 4.2}] [expr {$y2 - 4.2}] [expr {$y3 - 4.2}] [expr {$y4 - 4.2}]] {
-    tap p -43.4 33.0 $y
-    up 1 4 -43.0 $y
+foreach y [list $y1 $y2 $y3 $y4] right {17.5 21.5 13.5 13.5} {
+    tap p -43.4 $right [expr {$y - 11.7}]
+    up 1 4 -43.0 [expr {$y - 11.7}]
 }
+# the input row's upper half is over 15 um from the tap below it (LU.2), so it gets one above
+tap p -43.4 17.5 [expr {$y1 + 12.0}]
+up 1 4 -43.0 [expr {$y1 + 12.0}]
 set ysw [expr {$ytap - 0.0}]
 orect metal1 -43.3 [expr {$ysw - 0.2}] -33.0 [expr {$ysw + 0.2}]
 up 1 4 -43.0 $ysw
@@ -494,105 +514,98 @@ vw metal4 -43.0 [expr {$yvss}] $ysw
 rect metal3 [expr {$gright + 2.0}] [expr {$yvss - 0.5}] [o -42.7] [expr {$yvss + 0.5}]
 up 3 4 -43.0 $yvss
 
-# ibias: gate bars of the three lower rows, down the middle
-vw metal4 0 [expr {$y4 + $gn + 0.5}] [expr {$y2 + $gn + 0.5}]
+# ibias: gate bars of the three lower rows
+vw metal4 3.0 [expr {$y4 + $gn + 0.5}] [expr {$y2 + $gn + 0.5}]
 foreach y [list $y2 $y3 $y4] {
-    gate 4 0 [expr {$y + $gn}]
+    gate 4 3.0 [expr {$y + $gn}]
 }
-oplabel ibias metal4 0 [expr {$y3 + 5.0}]
+oplabel ibias metal4 3.0 [expr {$y3 + 5.0}]
 
 # tail: drains of the tail halves to the input pair's sources
-set ytail 161.0
-hw metal3 $ytail -10.0 10.0
+set ytail [expr {$y2 + 13.0}]
+hw metal3 $ytail -13.5 13.5
 foreach s {-1 1} {
-    up 2 3 [expr {$s * 10.0}] [expr {$y2 + 1.5}]
-    vw metal3 [expr {$s * 10.0}] [expr {$y2 + 1.5}] $ytail
-    up 3 4 [expr {$s * 13.0}] $ytail
-    hw metal3 $ytail [expr {$s * 10.0}] [expr {$s * 13.0}]
-    vw metal4 [expr {$s * 13.0}] $ytail [expr {$y1 - 1.5}]
-    up 2 4 [expr {$s * 13.0}] [expr {$y1 - 1.5}]
+    up 2 3 [expr {$s * 13.5}] [expr {$y2 + $sd}]
+    up 2 3 [expr {$s * 13.5}] [expr {$y1 - $sd}]
+    vw metal3 [expr {$s * 13.5}] [expr {$y2 + $sd}] [expr {$y1 - $sd}]
 }
 
-# etail: error tail drain to the error pair's sources
-up 2 4 -4.0 [expr {$y2 + 1.5}]
-vw metal4 -4.0 [expr {$y2 + 1.5}] [expr {$y1 - 1.5}]
-up 3 4 -4.0 [expr {$y1 - 1.5}]
-hw metal3 [expr {$y1 - 1.5}] -5.0 5.0
-up 2 3 -5.0 [expr {$y1 - 1.5}]
-up 2 3 5.0 [expr {$y1 - 1.5}]
+# etail: error tail drain up to the error pair's sources, which share one strap
+orect metal2 -8.45 [expr {$y1 - $sd - 0.19}] 8.45 [expr {$y1 - $sd + 0.19}]
+vw metal2 0 [expr {$y2 + $sd}] [expr {$y1 - $sd}] 0.32
 
 # summing nodes onto the input pair's gates
-set ysum [expr {$y1 + 4.5}]
+set ysum [expr {$y1 + 13.0}]
 foreach s {-1 1} {
     up 3 4 [expr {$s * 1.25}] $ysum
-    hw metal3 $ysum [expr {$s * 1.25}] [expr {$s * 12.2}]
-    vw metal3 [expr {$s * 12.2}] [expr {$y1 + $gn + 0.5}] $ysum
-    gate 3 [expr {$s * 12.2}] [expr {$y1 + $gn}]
+    hw metal3 $ysum [expr {$s * 1.25}] [expr {$s * 14.0}]
+    vw metal3 [expr {$s * 14.0}] [expr {$ygn + 0.5}] $ysum
+    gate 3 [expr {$s * 14.0}] $ygn
 }
-oplabel cmg metal1 -5.0 [expr {$y1 + $gn}]
-oplabel vcm metal1 5.0 [expr {$y1 + $gn}]
+oplabel cmg metal1 -7.5 $ygn
+oplabel vcm metal1 7.5 $ygn
 
 # ea: mirror gates and the error pair's drain
 set yea [expr {$ygp + 0.5}]
-hw metal3 $yea -8.0 8.0
-gate 3 -8.0 $ygp
-gate 3 8.0 $ygp
-up 3 4 -7.5 $yea
-vw metal4 -7.5 $yea [expr {$y1 + 1.5}]
-up 2 4 -7.5 [expr {$y1 + 1.5}]
+hw metal3 $yea -11.0 11.0
+gate 3 -11.0 $ygp
+gate 3 11.0 $ygp
+up 2 4 -7.5 [expr {$yp + $sd}]
+vw metal4 -7.5 [expr {$yp + $sd}] [expr {$y1 + $sd}]
+up 2 4 -7.5 [expr {$y1 + $sd}]
 
 # eb: its diode to the other drain of the error pair
-up 2 4 3.5 [expr {$yp + 1.5}]
-vw metal4 3.5 [expr {$yp + 1.5}] [expr {$y1 + 1.5}]
-up 2 4 3.5 [expr {$y1 + 1.5}]
+up 2 4 7.5 [expr {$yp + $sd}]
+vw metal4 7.5 [expr {$yp + $sd}] [expr {$y1 + $sd}]
+up 2 4 7.5 [expr {$y1 + $sd}]
 
 # x1m, x1p: first-stage drains, the sinks, the output gates and the zero resistors
 set rcomp [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 2 guard 0 m 1 nx 1]
+set yrc [expr {$yp + 17.0}]
 foreach s {-1 1} {
-    up 2 3 [expr {$s * 15.0}] [expr {$yp + 1.5}]
-    vw metal3 [expr {$s * 15.0}] [expr {$yp + 1.5}] $yea
-    hw metal3 $yea [expr {$s * 15.0}] [expr {$s * 20.0}]
-    gate 3 [expr {$s * 20.0}] $ygp
-    vw metal4 [expr {$s * 15.0}] [expr {$y2 + 1.5}] 198.0
-    up 3 4 [expr {$s * 15.0}] [expr {$yp + 1.5}]
-    up 2 4 [expr {$s * 15.0}] [expr {$y1 + 1.5}]
-    up 3 4 [expr {$s * 15.0}] [expr {$y2 + 1.5}]
-    hw metal3 [expr {$y2 + 1.5}] [expr {$s * 15.0}] [expr {$s * 25.7}]
-    up 2 3 [expr {$s * 25.7}] [expr {$y2 + 1.5}]
+    set ux [expr {$s * 15.0}]
+    vw metal4 $ux [expr {$y2 + $sd}] [expr {$yrc - 2.0}]
+    up 2 4 $ux [expr {$yp + $sd}]
+    up 2 4 $ux [expr {$y1 + $sd}]
+    up 2 3 [expr {$s * 20.0}] [expr {$y2 + $sd}]
+    hw metal3 [expr {$y2 + $sd}] [expr {$s * 20.0}] $ux
+    up 3 4 $ux [expr {$y2 + $sd}]
+    gate 3 [expr {$s * 28.0}] $ygp
+    hw metal3 $yea [expr {$s * 28.0}] $ux
+    up 3 4 $ux $yea
 
     # zero resistor and Miller capacitor
-    place $rcomp [o [expr {$s * 15.0}]] 200.0
-    up 1 4 [expr {$s * 15.0}] 198.0
-    up 1 4 [expr {$s * 15.0}] 202.0
-    hw metal4 202.0 [expr {$s * 15.0}] [expr {$s * 21.0}]
-    omim [expr {$s * 20.0}] 199.0 [expr {$s * 40.0}] 219.0
-    vw metal3 [expr {$s * 30.0}] [expr {$yp + 1.5}] 198.5
-    up 2 3 [expr {$s * 30.0}] [expr {$yp + 1.5}]
+    place $rcomp [o $ux] $yrc
+    up 1 4 $ux [expr {$yrc - 2.0}]
+    up 1 4 $ux [expr {$yrc + 2.0}]
+    hw metal4 [expr {$yrc + 2.0}] $ux [expr {$s * 21.0}]
+    omim [expr {$s * 20.0}] [expr {$yrc - 1.0}] [expr {$s * 40.0}] [expr {$yrc + 19.0}]
+    up 2 3 [expr {$s * 30.0}] [expr {$yp + $sd}]
+    vw metal3 [expr {$s * 30.0}] [expr {$yp + $sd}] [expr {$yrc - 1.5}]
 }
 
 # outp, outn: output drains, crossing under the last row to the far half of the sinks
-foreach s {-1 1} net {amp_p amp_n} ycross {118.0 116.0} {
-    up 2 4 [expr {$s * 41.0}] [expr {$yp + 1.5}]
-    vw metal4 [expr {$s * 41.0}] 64.0 [expr {$yp + 1.5}]
-    up 3 4 [expr {$s * 41.0}] [expr {$y3 + 1.5}]
-    hw metal3 [expr {$y3 + 1.5}] [expr {$s * 41.0}] [expr {$s * 30.0}]
-    up 2 3 [expr {$s * 30.0}] [expr {$y3 + 1.5}]
-    up 3 4 [expr {$s * 41.0}] $ycross
-    hw metal3 $ycross [expr {$s * 41.0}] [expr {-$s * 28.0}]
-    up 3 4 [expr {-$s * 28.0}] $ycross
-    vw metal4 [expr {-$s * 28.0}] $ycross [expr {$y4 + 1.5}]
-    up 2 4 [expr {-$s * 28.0}] [expr {$y4 + 1.5}]
-    oplabel $net metal4 [expr {$s * 41.0}] 150.0
+foreach s {-1 1} net {amp_p amp_n} ycross {72.0 70.5} {
+    set ua [expr {$s * 41.0}]
+    vw metal4 $ua $ybot [expr {$yp + $sd}]
+    up 3 4 $ua [expr {$yp + $sd}]
+    hw metal3 [expr {$yp + $sd}] $ua [expr {$s * 30.0}]
+    up 3 4 $ua [expr {$y3 + $sd}]
+    hw metal3 [expr {$y3 + $sd}] $ua [expr {$s * 9.0}]
+    up 2 3 [expr {$s * 9.0}] [expr {$y3 + $sd}]
+    up 3 4 $ua $ycross
+    hw metal3 $ycross $ua [expr {-$s * 12.0}]
+    up 3 4 [expr {-$s * 12.0}] $ycross
+    vw metal4 [expr {-$s * 12.0}] $ycross [expr {$y4 + $sd}]
+    up 2 4 [expr {-$s * 12.0}] [expr {$y4 + $sd}]
+    oplabel $net metal4 $ua 150.0
 }
 
 # CM sense: RSP, RS3 x3, RSN in one row, tops on cms; CSP, CSN and CS3 beside
 set rsense [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l 40 guard 0 m 1 nx 1]
-set ycm 85.0
 foreach k {-2 -1 0 1 2} {
     place $rsense [o [expr {$k * 1.17}]] $ycm
 }
-set ytop [expr {$ycm + 21.0}]
-set ybot [expr {$ycm - 21.0}]
 orect metal1 -2.64 [expr {$ytop - 1.0}] 2.64 [expr {$ytop + 1.05}]
 orect metal1 -1.47 [expr {$ybot - 1.05}] 1.47 [expr {$ybot + 1.0}]
 oplabel cms metal1 0 $ytop
@@ -601,25 +614,28 @@ foreach s {-1 1} {
     up 1 3 $ur $ybot
     hw metal3 $ybot $ur [expr {$s * 41.0}]
     up 3 4 [expr {$s * 41.0}] $ybot
-    omim [expr {$s * 13.0}] 90.0 [expr {$s * 20.0}] 97.0
-    hw metal3 93.5 [expr {$s * 20.5}] [expr {$s * 41.0}]
-    up 3 4 [expr {$s * 41.0}] 93.5
-    vw metal4 [expr {$s * 16.5}] 96.5 $ytop
+    omim [expr {$s * 13.0}] [expr {$ycm + 5.0}] [expr {$s * 20.0}] [expr {$ycm + 12.0}]
+    hw metal3 [expr {$ycm + 8.5}] [expr {$s * 20.5}] [expr {$s * 41.0}]
+    up 3 4 [expr {$s * 41.0}] [expr {$ycm + 8.5}]
+    vw metal4 [expr {$s * 16.5}] [expr {$ycm + 11.5}] $ytop
     up 3 4 [expr {$s * 16.5}] $ytop
 }
 up 1 3 0 $ytop
 hw metal3 $ytop -16.5 27.0
-omim 22.0 70.0 32.0 80.0
-vw metal4 27.0 79.5 $ytop
+omim 22.0 [expr {$ycm - 15.0}] 32.0 [expr {$ycm - 5.0}]
+vw metal4 27.0 [expr {$ycm - 5.5}] $ytop
 up 3 4 27.0 $ytop
+
+# vcm: the RS3 bottoms and CS3 up to the error pair's gate
+set yvcm [expr {$ycm - 27.0}]
 up 1 3 0 $ybot
-vw metal3 0 58.0 $ybot
-hw metal3 58.0 0 7.5
-up 3 4 7.5 58.0
-hw metal3 75.0 7.5 21.5
-up 3 4 7.5 75.0
-vw metal4 7.5 58.0 [expr {$y1 + $gn + 0.5}]
-gate 4 7.5 [expr {$y1 + $gn}]
+vw metal3 0 $yvcm $ybot
+hw metal3 $yvcm 0 10.5
+up 3 4 10.5 $yvcm
+hw metal3 [expr {$ycm - 10.0}] 10.5 21.5
+up 3 4 10.5 [expr {$ycm - 10.0}]
+vw metal4 10.5 $yvcm [expr {$ygn + 0.5}]
+gate 4 10.5 $ygn
 
 gds write build/layout/int1.gds
 quit -noprompt
