@@ -283,3 +283,12 @@ Power bench timed out
 The power bench's time limit was twice a run measured before int1 ran as its extraction, and
 in the first clean-clone CI run of this change it stopped after 6 minutes with no figure. Its
 limit is now 14 minutes, twice the loaded run; the next CI run took 5.2 minutes.
+
+Wide fingers out of reach of the taps
+-------------------------------------
+
+The first redraw of op-amp 1 with 20 µm fingers kept one tap under each row, as the 5 µm rows
+had. Magic's latch-up rules then found the upper part of the p-channel row more than 15 µm from
+the n-tap (LU.3) and the upper part of the input row more than 15 µm from the p-tap (LU.2).
+Both rows now have a second tap above them. The lower rows sit between their own tap and the
+tap of the row above, so they need none.

@@ -208,7 +208,7 @@ and 0.8 CPU minutes at tt); which of the three carries the increase was not meas
 
 int1 is drawn by `layout/int1.tcl`, a Magic script on the kit's tech. The unit devices come
 from the kit's device generators and the wiring is painted by the script; `make layout` writes
-`build/layout/int1.gds`. The cell is int1 itself, 138.9 × 339.1 µm (47,107 µm²), with every port of
+`build/layout/int1.gds`. The cell is int1 itself, 136.9 × 339.1 µm (46,428 µm²), with every port of
 `spice/int1.spice` labelled on metal in the top cell. The loop break ports (amp_p, amp_n apart
 from outp, outn, and cms apart from cmg) are joined by the level above.
 
@@ -225,9 +225,11 @@ from outp, outn, and cms apart from cmg) are joined by the level above.
   mirrors the p side about the centre line, where both summing nodes run down on metal4.
 - Switches: the bank and reset switches of both sides in one row under the capacitors, with
   the code and reset lines across.
-- Op-amp: a p-channel row in one n-well, the input and error pairs, the tail row, and the output
-  sinks split in halves and cross-coupled over two rows. The Miller capacitors sit above the
-  rows and the CM sense network below.
+- Op-amp: every finger is 20 µm wide, so its 17 devices extract as 65 transistors. The rows are
+  a p-channel row in one n-well, the input and error pairs, the tail row, and the output sinks
+  split in halves and cross-coupled over two rows. The p-channel row and the input row have a
+  tap above them as well as below. The Miller capacitors sit above the rows and the CM sense
+  network below.
 
 The results of `signoff run signoff/int1.toml` are under Results. In `signoff/kazrc.toml` int1
 runs as its extraction in every bench that holds it, with no estimated wire loads. The planted
