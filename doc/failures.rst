@@ -292,3 +292,22 @@ had. Magic's latch-up rules then found the upper part of the p-channel row more 
 the n-tap (LU.3) and the upper part of the input row more than 15 µm from the p-tap (LU.2).
 Both rows now have a second tap above them. The lower rows sit between their own tap and the
 tap of the row above, so they need none.
+
+Extracted fingers as separate devices
+-------------------------------------
+
+The extraction of int1 turns every gate finger into its own MOSFET, so op-amp 1 drawn with
+5 µm fingers simulated as 254 devices where its schematic has 17. On a 160-cycle slice of the
+whole-IP transient at tt the extracted int1 cost 45% more than its schematic (139 s against
+96 s), and each calibration run twice as much (108 s against 51 s). The op-amp is now drawn
+with 20 µm fingers and extracts to 65 devices, and a calibration run takes about 68 s.
+
+Tolerance comparison from two power-up codes
+--------------------------------------------
+
+After the loop change, ``make tolerance`` failed the kept settings at the first cycle after
+calibration (208 mV on v2). The flash's output latches and the DAC latches hold their power-up
+state until done, and the tight run's operating point, with gmin stepping, picked a different
+code than the deck's, so the integrators left reset from different states. A ``.nodeset`` did
+not hold the latches. The comparison now holds every run at code 0 with ``.ic`` while its
+operating point is found, and then compares integration alone.

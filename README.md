@@ -169,12 +169,15 @@ against 0.1 V, and stands in `signoff/pending`.
 ### Simulator settings
 
 `make tolerance` (`kazrc/tolerance.py`) holds the whole-IP decks' settings against a run at
-reltol 1e-4: over the first 64 cycles after calibration at tt (schematic, int1 as its
-schematic, since it runs ngspice outside signoff), v2 at every sampling instant stays within
-0.98 mV of the tight run up to the first differing output code (cycle 14), against a 5 mV
-limit, in a run made before the reset-mode bleed was strengthened. The settings kept are `set
-xtrtol=7` and `option gminsteps=0`; the tight run took 4.63 CPU minutes and the kept settings
-1.58. reltol 2e-3 was dropped because in an earlier comparison on the first cut it moved the
+reltol 1e-4 with a 0.5 ns step. The flash and DAC latches keep their power-up state until
+calibration ends, and each run's operating point picks that state its own way, so every run
+starts from output code 0, held by `.ic` while its operating point is found. Over the first 64
+cycles after calibration at tt (schematic, int1 as its schematic, since it runs ngspice outside
+signoff), v2 at every sampling instant stays within 4.05 mV of the tight run up to the first
+differing output code (cycle 19), against a 5 mV limit. The settings kept are `set xtrtol=7`,
+`option gminsteps=0` and a 1 ns time step; the tight run took 4.38 CPU minutes and the kept
+settings 1.48. The same settings at the former 0.5 ns step stayed within 0.99 mV and took 1.55.
+reltol 2e-3 was dropped because in an earlier comparison on the first cut it moved the
 calibration code from 6 to 5.
 
 ### Run time
@@ -247,7 +250,7 @@ xschem, Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT` (defaul
     make check    # install, build, pytest, signoff run on every configuration, then signoff/pending
 
 `make check` is what `.ci/run` calls. Both install the Python packages of `requirements.txt`
-first. `make main` takes about 25 CPU minutes. Outside CI, `make warmup`, `make crossings` and
+first. `make main` takes about 14 CPU minutes. Outside CI, `make warmup`, `make crossings` and
 `make tolerance` run the warm-up, crossing and simulator-setting comparisons above, and `make
 layout` draws int1 into `build/layout/`.
 
