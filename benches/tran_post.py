@@ -84,7 +84,7 @@ def plot(samples, result, path, corner):
     axes.axvline(2.0, color="k", ls=":", lw=0.8)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dB, Hann, tone at 0 dB)")
-    axes.set_title(f"Schematic with int1 extracted, whole IP on transistors, {corner}: SNDR {result.sndr_db:.1f} dB "
+    axes.set_title(f"Schematic with int1 extracted, whole IP on transistors, {corner}\nSNDR {result.sndr_db:.1f} dB "
                    f"over {samples.size} cycles (tran bench)", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()

@@ -162,11 +162,14 @@ says so and the part stands in ``signoff/pending``.
      - major
      - CI cost 288 CPU minutes.
      - The cal bench holds the calibration path alone with both integrators on the code
-       lines; the whole-IP benches run at xtrtol 7 and gminsteps 0, which ``make tolerance``
-       held against reltol 1e-4 (v2 within 5 mV up to the first differing code); the
-       settling before the record fell from 64 to 24 cycles.
-     - CI CPU minutes in the README: 182 in the CI run it names, still over the 150 aim,
-       because the whole-IP and calibration runs grew with the changes of this review.
+       lines. Op-amp 1 is drawn with 20 µm fingers, so the extracted int1 simulates 99
+       transistors where it had 288. The whole-IP benches run at xtrtol 7, gminsteps 0 and a
+       1 ns step, which ``make tolerance`` held against reltol 1e-4 at 0.5 ns (v2 within
+       4.05 mV up to the first differing code, every run from the same power-up code). The
+       settling before the record fell from 64 to 24 cycles, the start-up bench's slow ramp
+       steps at 20 ns, and the detector fault is aimed at the one-run row cal_hot_low_rc.
+     - CI CPU minutes in the README: 92 in the clean-clone CI run of a13afd4, inside the
+       150 aim.
    * - FC5
      - minor
      - The power bench subtracted the power that vrefn sinks.

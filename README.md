@@ -79,7 +79,7 @@ until then, so the detector's reference is not disturbed by the flash.
 
 ## Results
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of 653dc24 on 2026-12-21. int1 runs
+Figures from the `signoff run` of `.ci/run` on a clean clone of a13afd4 on 2026-12-21. int1 runs
 as its extracted layout (capacitance only) wherever it appears, and every other block as its
 schematic (xschem netlists with junction areas and estimated wire loads); signoff's own table
 calls the models configuration's figures schematic ones. Each row is judged at the corners of
@@ -89,14 +89,14 @@ device noise.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| conversion_tt, conversion: SNDR, −3 dBFS, 1.9 MHz, 5 ps jitter | ≥ 60 dB | 62.84 | 63.44 | 62.60 | 62.50 | tran |
+| conversion_tt, conversion: SNDR, −3 dBFS, 1.9 MHz, 5 ps jitter | ≥ 60 dB | 62.65 | 62.04 | 61.69 | 66.05 | tran |
 | dac_nrz: DAC violations | 0 | 0 | 0 | 0 | 0 | tran |
 | code changes after done, in the conversion (printed) |  | 0 | 0 | 0 | 0 | tran |
-| peak of v2 between samples (printed) |  | 535 mV | 516 mV | 580 mV | 520 mV | tran |
+| peak of v2 between samples (printed) |  | 548 mV | 546 mV | 514 mV | 528 mV | tran |
 | rc_cal: passive RC error after calibration, calibrated instances | ≤ 8% | 0.84% | 1.47% | 3.93% | 0.96% | cal |
 | RC error before calibration, at code 6 (printed) |  | 0.8% | 28.2% | 33.9% | 20.8% | cal |
 | code found / code the passive RC calls for |  | 6 / 6 | 15 / 15 | 0 / 1 | 12 / 12 | cal |
-| rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 1.70% |  |  |  | cal |
+| rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 1.91% |  |  |  | cal |
 | cal_cycles | ≤ 128 | 68 | 68 | 68 | 68 | cal |
 | code_frozen: code changes after done | 0 | 0 | 0 | 0 | 0 | cal |
 | cal_repeat: second calibration differs (project row) | 0 | 0 | 0 | 0 | 0 | cal |
@@ -105,15 +105,15 @@ device noise.
 | unknown levels at calsar's inputs (printed) |  | 0 | 0 | 0 | 0 | cal |
 | off replica plates' spread at a charge's start (printed) |  | 7 mV | 5 mV | 7 mV | 9 mV | cal |
 | cal_monotonic | 1 | 1 | 1 | 1 | 1 | codes |
-| noise, at 125 C, .noise estimate, int1 extracted | ≤ 70 µVrms | 54.7 | 51.3 | 57.0 | 52.2 | noise |
-| pm_int1, codes 0 / 15, int1 extracted | ≥ 55° | 76.5 / 70.3 | 75.1 / 68.7 | 79.7 / 74.0 | 69.8 / 63.7 | loop1 |
-| pm_cmfb1, codes 0 / 15, return ratio, int1 extracted | ≥ 45° | 63.1 / 62.8 | 61.2 / 60.8 | 66.2 / 65.9 | 53.6 / 53.5 | loop1 |
-| pm_int2, codes 0 / 15 | ≥ 55° | 64.7 / 62.0 | 62.6 / 59.8 | 67.8 / 65.2 | 59.5 / 56.7 | loop2 |
-| pm_cmfb2, codes 0 / 15, return ratio | ≥ 45° | 66.6 / 66.4 | 65.0 / 64.8 | 70.2 / 70.1 | 57.0 / 56.8 | loop2 |
-| opamp_headroom: worst Vds − Vdsat of the op-amps' current sources (project row) | ≥ 0.1 V | 0.144 | 0.113 | 0.118 | 0.121 | headroom |
-| opamp_gbw: loaded GBW, worse op-amp (project row) | ≥ 300 MHz | 404 | 526 | 308 | 476 | headroom |
-| opamp_swing: op-amp 2 output stage at 0.4 V per side (project row) | ≥ 0 V | 0.232 | 0.198 | 0.074 | 0.182 | headroom |
-| opamp_gain: loaded DC gain, worse op-amp (stretch row) | ≥ 50 dB | 48.6 | 48.9 | 47.9 | 45.2 | headroom |
+| noise, at 125 C, .noise estimate, int1 extracted | ≤ 70 µVrms | 54.3 | 50.9 | 56.7 | 51.8 | noise |
+| pm_int1, codes 0 / 15, int1 extracted | ≥ 55° | 77.2 / 71.1 | 76.4 / 69.9 | 79.9 / 74.3 | 70.2 / 64.1 | loop1 |
+| pm_cmfb1, codes 0 / 15, return ratio, int1 extracted | ≥ 45° | 65.2 / 64.9 | 64.2 / 63.7 | 68.2 / 67.8 | 54.7 / 54.4 | loop1 |
+| pm_int2, codes 0 / 15 | ≥ 55° | 65.4 / 62.7 | 63.5 / 60.7 | 68.4 / 65.8 | 59.7 / 56.9 | loop2 |
+| pm_cmfb2, codes 0 / 15, return ratio | ≥ 45° | 68.4 / 68.2 | 67.6 / 67.4 | 71.9 / 71.7 | 57.8 / 57.6 | loop2 |
+| opamp_headroom: worst Vds − Vdsat of the op-amps' current sources (project row) | ≥ 0.1 V | 0.146 | 0.116 | 0.119 | 0.121 | headroom |
+| opamp_gbw: loaded GBW, worse op-amp (project row) | ≥ 300 MHz | 411 | 538 | 315 | 486 | headroom |
+| opamp_swing: op-amp 2 output stage at 0.4 V per side (project row) | ≥ 0 V | 0.235 | 0.204 | 0.077 | 0.180 | headroom |
+| opamp_gain: loaded DC gain, worse op-amp (stretch row) | ≥ 50 dB | 48.3 | 48.6 | 47.8 | 45.6 | headroom |
 | quant_bubbles, quant_thresholds (project rows) | 0, ≤ 35.7 mV | 0, 18.8 mV | 0, 15.5 mV | 0, 19.6 mV | 0, 21.9 mV | quant |
 | startup: settling after a 1 µs and a 100 µs ramp | ≤ 2 µs | 0.0 | 0.0 | 0.0 | 0.0 | startup |
 | power, converting | ≤ 8 mW | 6.55 mW |  |  |  | power |
@@ -122,9 +122,9 @@ device noise.
 The common-mode margins are Tian return ratios with the CM loop broken between cms and cmg,
 the one point it passes, which int1 and int2 bring out as ports for the level above to join.
 The op-amps' loaded DC gain is printed by the headroom bench against the plan's 50 dB as a
-stretch row; op-amp 1 reads 45.2 dB at ff_hot and stays under it.
+stretch row; op-amp 1 reads 45.6 dB at ff_hot and stays under it.
 
-`doc/spectrum_tt.png` is the output spectrum of the tt record of the tran bench (62.84 dB, the
+`doc/spectrum_tt.png` is the output spectrum of the tt record of the tran bench (62.65 dB, the
 record of that run), drawn by `benches/tran_post.py` with `KAZRC_PLOT` set, as `make main` does
 (schematic with int1 extracted, Hann window over the raw record, so the tone's own skirt shows
 beside it).
@@ -135,13 +135,13 @@ are not built yet; they stand in `signoff/pending` with the crossing that still 
 ### First integrator, extracted
 
 `signoff run signoff/int1.toml` in the same CI run: zero DRC errors in the kit's KLayout deck
-and Magic's rules, LVS match (187 devices and 33 ports), 1613 fF of extracted wiring, and pm_int1 on the
+and Magic's rules, LVS match (98 devices and 51 nets after parallel devices are combined), 1684 fF of extracted wiring, and pm_int1 on the
 extraction:
 
 | Code | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0 | 76.5° | 75.1° | 79.7° | 69.8° |
-| 15 | 70.3° | 68.7° | 74.0° | 63.7° |
+| 0 | 77.2° | 76.4° | 79.9° | 70.2° |
+| 15 | 71.1° | 69.9° | 74.3° | 64.1° |
 
 ### Warm-up
 
@@ -182,30 +182,33 @@ calibration code from 6 to 5.
 
 ### Run time
 
-The `.ci/run` of that clean clone took 49.3 minutes of wall time and 182 CPU minutes (user and system time of every process it started, from `/usr/bin/time -v`) on this 8-core machine, with signoff running four one-thread simulations at a time (`SIGNOFF_JOBS` in the Makefile). Minutes of each simulation, from its deck's and its log's file times; each runs on one thread, so with no more runs than cores that is about its CPU time:
+The `.ci/run` of that clean clone took 27.0 minutes of wall time and 92 CPU minutes (user and system time of every process it started, from `/usr/bin/time -v`) on this 8-core machine, with signoff running four one-thread simulations at a time (`SIGNOFF_JOBS` in the Makefile). That is inside the 150 CPU minutes that keep a two-core machine inside CI's two hours. Minutes of each simulation, from its deck's and its log's file times; each runs on one thread, so with no more runs than cores that is about its CPU time:
 
 | Configuration | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|
-| kazrc | tran | 4 | 23.48 to 26.63 | 100.6 |
-| kazrc | cal | 15 | 2.27 to 3.31 | 43.4 |
-| kazrc | planted faults (startup and cal, four corners each) | 8 | 1.73 to 2.35 | 16.2 |
-| kazrc | startup | 4 | 2.00 to 2.10 | 8.2 |
-| kazrc | power | 1 | 5.15 to 5.15 | 5.2 |
-| kazrc | quant | 4 | 0.78 to 1.05 | 3.6 |
-| kazrc | codes | 4 | 0.25 to 0.30 | 1.1 |
-| int1 | loop1 | 8 | 0.04 to 0.07 | 0.5 |
-| kazrc | loop1 | 8 | 0.03 to 0.07 | 0.4 |
-| kazrc | headroom | 4 | 0.04 to 0.07 | 0.2 |
-| kazrc | noise | 4 | 0.03 to 0.04 | 0.1 |
+| kazrc | tran | 4 | 12.75 to 15.91 | 56.7 |
+| kazrc | cal | 15 | 1.05 to 1.81 | 18.7 |
+| kazrc | power | 1 | 5.54 to 5.54 | 5.5 |
+| kazrc | quant | 4 | 1.07 to 1.27 | 4.7 |
+| kazrc | planted faults (start-up at four corners, detector at one) | 5 | 0.18 to 1.77 | 2.5 |
+| kazrc | startup | 4 | 0.12 to 0.17 | 0.6 |
+| kazrc | codes | 4 | 0.06 to 0.10 | 0.4 |
+| int1 | loop1 | 8 | 0.02 to 0.04 | 0.2 |
+| kazrc | loop1 | 8 | 0.01 to 0.02 | 0.2 |
+| kazrc | headroom | 4 | 0.03 to 0.04 | 0.1 |
 | kazrc | loop2 | 8 | 0.01 to 0.01 | 0.1 |
+| kazrc | noise | 4 | 0.01 to 0.01 | 0.0 |
 
-No simulation ran for 30 minutes; the longest was the tran run at ss_cold. pytest, the netlists,
-the layout and int1's DRC, LVS and extraction make up the rest.
+No simulation ran for 30 minutes; the longest was the tran run at ss_cold, 15.9 minutes. pytest, the
+netlists, the layout and int1's DRC, LVS and extraction make up the rest.
 
-That is over the 150 CPU minutes that keep a two-core machine inside CI's two hours. The
-whole-IP transient and the calibration bench cost about twice what they cost in work runs of
-the same benches before the loop change, the new op-amp and the extracted int1 came in (12.2
-and 0.8 CPU minutes at tt); which of the three carries the increase was not measured. Cutting that cost without a weaker check is still open.
+The CI before this took 182 CPU minutes. Three changes brought it down, none of them a weaker
+check. The extraction turns every gate finger into its own transistor, and op-amp 1, drawn with
+5 µm fingers, simulated as 254 transistors against its schematic's 17; drawn with 20 µm fingers
+it extracts to 65, and a calibration run fell from about 113 to 68 s at tt. The whole-IP
+benches step at 1 ns instead of 0.5 ns, held by `make tolerance` (above). The start-up bench
+steps its 100 µs ramp at 20 ns, and the detector fault runs the one calibration of
+cal_hot_low_rc instead of the four of rc_cal.
 
 ## First integrator layout
 
