@@ -146,25 +146,24 @@ extraction:
 ### Warm-up
 
 `make warmup` (outside CI, `benches/warmup.py`, at the tt process, schematic with int1
-extracted, run on 653dc24) calibrates at −40 C and converts at 125 C with that code held, and
+extracted, run on 2c99947) calibrates at −40 C and converts at 125 C with that code held, and
 the reverse. Both conversions meet 60 dB. The
 calsar search runs as in the product, and a bench-side wrapper (`benches/warmup_hold.sv`)
 holds the other run's code once done rises.
 
 | Calibrated at | Code | RC error at calibration | Converted at | SNDR | Peak of v2 | DAC violations |
 |---|---|---|---|---|---|---|
-| −40 C | 7 | 1.13% | 125 C | 61.16 dB | 515 mV | 0 |
-| 125 C | 5 | 0.32% | −40 C | 63.99 dB | 530 mV | 0 |
+| −40 C | 7 | 1.13% | 125 C | 61.81 dB | 524 mV | 0 |
+| 125 C | 5 | 0.32% | −40 C | 67.27 dB | 523 mV | 0 |
 
 ### Crossings
 
-`make crossings` ran each block's shortest bench at the four crossings of the ranges;
-`doc/crossings.rst` holds the table, run before the reset-mode bleed below was strengthened.
-The conversion met 60 dB at all four (61.1 to 64.7 dB).
-The first calibration at ss, 125 C with low passives found code 15 because the op-amps' reset
-operating point latched low; a stronger reset-mode bleed mended it, and the case is now the
-project row cal_hot_low_rc. The op-amp tail's saturation margin at that crossing is 0.070 V
-against 0.1 V, and stands in `signoff/pending`.
+`make crossings` ran each block's shortest bench at the four crossings of the ranges, on
+2c99947; `doc/crossings.rst` holds the table. The conversion met 60 dB at all four (62.8 to
+65.4 dB). An earlier run of the table found code 15 at the first calibration at ss, 125 C with
+low passives, because the op-amps' reset operating point latched low; a stronger reset-mode
+bleed mended it, and the case is now the project row cal_hot_low_rc. The op-amp tail's
+saturation margin at that crossing is 0.071 V against 0.1 V, and stands in `signoff/pending`.
 
 ### Simulator settings
 
