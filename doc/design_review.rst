@@ -165,7 +165,7 @@ says so and the part stands in ``signoff/pending``.
        lines. Op-amp 1 is drawn with 20 µm fingers, so the extracted int1 simulates 99
        transistors where it had 288. The whole-IP benches run at xtrtol 7, gminsteps 0 and a
        1 ns step, which ``make tolerance`` held against reltol 1e-4 at 0.5 ns (v2 within
-       4.05 mV up to the first differing code, every run from the same power-up code). The
+       4.10 mV up to the first differing code, every run from the same power-up code). The
        settling before the record fell from 64 to 24 cycles, the start-up bench's slow ramp
        steps at 20 ns, and the detector fault is aimed at the one-run row cal_hot_low_rc.
      - CI CPU minutes in the README: 92 in the clean-clone CI run of a13afd4, inside the

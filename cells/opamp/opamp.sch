@@ -20,6 +20,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {bias input diode, 50 uA; W/L 20 puts every mirror near 0.14 V Vdsat at tt} -40 50 0 0 0.2 0.2 {}
+T {every device but the bleeds is drawn in 20 um fingers (nf = W/20): extraction makes each finger a transistor, so few wide fingers keep the extracted int1 cheap to simulate} -40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MT L=1 W=120 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ibias}

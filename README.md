@@ -172,10 +172,12 @@ reltol 1e-4 with a 0.5 ns step. The flash and DAC latches keep their power-up st
 calibration ends, and each run's operating point picks that state its own way, so every run
 starts from output code 0, held by `.ic` while its operating point is found. Over the first 64
 cycles after calibration at tt (schematic, int1 as its schematic, since it runs ngspice outside
-signoff), v2 at every sampling instant stays within 4.05 mV of the tight run up to the first
-differing output code (cycle 19), against a 5 mV limit. The settings kept are `set xtrtol=7`,
-`option gminsteps=0` and a 1 ns time step; the tight run took 4.38 CPU minutes and the kept
-settings 1.48. The same settings at the former 0.5 ns step stayed within 0.99 mV and took 1.55.
+signoff; run on f2a0e97, with op-amp 1's 20 µm fingers), v2 at every sampling instant stays
+within 4.10 mV of the tight run up to the first differing output code (cycle 19), against a
+5 mV limit. The settings kept are `set xtrtol=7`, `option gminsteps=0` and a 1 ns time step;
+the tight run took 6.19 CPU minutes and the kept settings 1.45. In the same comparison on
+06dfb70, before the redraw, the kept settings stayed within 4.05 mV, and at the former 0.5 ns
+step within 0.99 mV.
 reltol 2e-3 was dropped because in an earlier comparison on the first cut it moved the
 calibration code from 6 to 5.
 
@@ -204,7 +206,9 @@ netlists, the layout and int1's DRC, LVS and extraction make up the rest.
 The CI before this took 182 CPU minutes. Three changes brought it down, none of them a weaker
 check. The extraction turns every gate finger into its own transistor, and op-amp 1, drawn with
 5 µm fingers, simulated as 254 transistors against its schematic's 17; drawn with 20 µm fingers
-it extracts to 65, and a calibration run fell from about 113 to 68 s at tt. The whole-IP
+it extracts to 65, and a calibration run at tt fell from about 113 to 68 s (`signoff sim
+signoff/kazrc.toml cal --corner tt` on the old and the new layout, back to back, two runs at a
+time). The whole-IP
 benches step at 1 ns instead of 0.5 ns, held by `make tolerance` (above). The start-up bench
 steps its 100 µs ramp at 20 ns, and the detector fault runs the one calibration of
 cal_hot_low_rc instead of the four of rc_cal.
