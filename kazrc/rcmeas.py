@@ -308,19 +308,12 @@ def _capacitance(show, prefix):
     return sum(show[name]["capacitance"] for name in pieces)
 
 
-def extracted_products(devices, show, instance, resistor_nets, summing, output):
-    """R*C of one side of an extracted integrator at each of the 16 codes.
+def extracted_bank(devices, show, instance, summing, output):
+    """C0 plus the bank of one side of an extracted integrator at each of the 16 codes.
 
-    resistor_nets: the two nets of its input resistor; summing and output: the nets of
-    its bank.  A bank unit belongs to bit k when a native switch with gate code<k> joins
-    its plate to the summing node.
+    A bank unit belongs to bit k when a native switch with gate code<k> joins its plate to
+    the summing node.
     """
-    resistors = [dev for dev, nodes, model in devices
-                 if "res_" in model and set(nodes[:2]) == set(resistor_nets)]
-    if not resistors:
-        raise ValueError(f"no resistor between {resistor_nets[0]} and {resistor_nets[1]}")
-    resistance = sum(_sum_resistance(show, f"r.{instance}.{dev}") for dev in resistors)
-
     plates = {bit: set() for bit in range(4)}
     for dev, nodes, model in devices:
         if model == SWITCH_MODEL and len(nodes) == 4 and nodes[1].startswith("code"):
@@ -342,4 +335,41 @@ def extracted_products(devices, show, instance, resistor_nets, summing, output):
     if fixed <= 0 or min(groups) <= 0:
         raise ValueError(f"bank on {summing} not found whole")
     codes = np.arange(16)
-    return resistance * (fixed + sum(((codes >> bit) & 1) * group for bit, group in enumerate(groups)))
+    return fixed + sum(((codes >> bit) & 1) * group for bit, group in enumerate(groups))
+
+
+def extracted_products(devices, show, instance, resistor_nets, summing, output):
+    """R*C of one side of an extracted integrator at each of the 16 codes.
+
+    resistor_nets: the two nets of its input resistor; summing and output: the nets of
+    its bank.
+    """
+    resistors = [dev for dev, nodes, model in devices
+                 if "res_" in model and set(nodes[:2]) == set(resistor_nets)]
+    if not resistors:
+        raise ValueError(f"no resistor between {resistor_nets[0]} and {resistor_nets[1]}")
+    resistance = sum(_sum_resistance(show, f"r.{instance}.{dev}") for dev in resistors)
+    return resistance * extracted_bank(devices, show, instance, summing, output)
+
+
+def wiring_capacitance(path, name, net_a, net_b):
+    """Sum of the extracted wiring capacitors of a subcircuit that join two nets."""
+    total, inside, found = 0.0, False, False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, found = True, True
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside and words[0][0].lower() == "c" and len(words) >= 4:
+            if {words[1], words[2]} == {net_a, net_b}:
+                try:
+                    total += float(words[3])
+                except ValueError as error:
+                    raise ValueError(f"{path}: capacitor {words[0]} has no value: {line!r}") from error
+    if not found:
+        raise ValueError(f"{path}: no subcircuit {name}")
+    return total

@@ -215,3 +215,24 @@ def test_garbled_show_tables_raise(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         rcmeas.read_show(path)
+
+
+def test_extracted_bank_alone_and_its_wiring():
+    devices, show = _extracted()
+    bank = rcmeas.extracted_bank(devices, show, "xint1", "sump", "outn")
+    assert bank[0] == pytest.approx(1.7e-12)
+    assert bank[5] == pytest.approx(2.2e-12)
+    assert bank[15] == pytest.approx(3.2e-12)
+    path = CASES / "extracted_int.spice"
+    assert rcmeas.wiring_capacitance(path, "int1", "sump", "outn") == pytest.approx(1e-15)
+    assert rcmeas.wiring_capacitance(path, "int1", "outn", "sump") == pytest.approx(1e-15)
+    assert rcmeas.wiring_capacitance(path, "int1", "inp", "outn") == 0.0
+    with pytest.raises(ValueError):
+        rcmeas.wiring_capacitance(path, "int2", "sump", "outn")
+
+
+def test_garbled_wiring_capacitor_raises(tmp_path):
+    path = tmp_path / "int1.spice"
+    path.write_text(".subckt int1 a b\nCw0 a b 1e-15x\n.ends int1\n")
+    with pytest.raises(ValueError):
+        rcmeas.wiring_capacitance(path, "int1", "a", "b")
