@@ -14,11 +14,11 @@ LEVELS = (-0.5, 0.0, 0.3)  # FS
 SETTLE = 16  # cycles after each step before the window; the loop's slowest poles are 0.71 a cycle
 WINDOW = sinc.taps().size  # 255 codes give one sinc2 output at ratio 128
 SEGMENT = SETTLE + WINDOW
-FIRST_CODE = 71  # the first edge whose code the loop decided: done rises just after edge 70
+FIRST_CODE = 72  # the first edge after done, which rises just after edge 71
 MARGIN = 4  # cycles of slack for done
 STEPS = tuple(FIRST_CODE + MARGIN + SEGMENT * k for k in (1, 2))  # edges at which the input steps
 LAST_EDGE = STEPS[-1] + SEGMENT
-STOP = FIRST_EDGE + (LAST_EDGE + 1) * TS
+STOP = FIRST_EDGE + LAST_EDGE * TS + 2e-9  # the last decision is read off dout at LAST_EDGE
 STEP_LEAD = 3e-9  # each step ends this long before its edge, away from the falling edge at -6.25 ns
 STEP_RISE = 1e-9
 CODE_NAMES = [f"code{k}" for k in range(4)]
@@ -94,13 +94,17 @@ wrdata agree.txt {saves}
 @dataclass
 class Conversion:
     code: int  # capacitor code found
-    first_edge: int  # edge of codes[0], the first the loop decided
-    codes: np.ndarray  # thermometer count at every edge from first_edge
+    first_edge: int  # the first edge after done, where codes[0] was decided
+    codes: np.ndarray  # thermometer count decided at every edge from first_edge
     starts: tuple  # index into codes where each input begins
 
 
 def read_conversion(time, wave, vdd):
-    """Codes at each rising edge after done, and where each input begins in them."""
+    """The decision of every edge after done, and where each input begins among them.
+
+    The DAC and dout take an edge's decision at the falling edge after it, so each is read
+    off dout at the next rising edge.
+    """
     half = 0.5 * vdd
     done = invariants.first_crossing(time, wave["done"], half, after=RELEASE)
     if done is None:
@@ -108,10 +112,10 @@ def read_conversion(time, wave, vdd):
     first = int(np.ceil((done - FIRST_EDGE) / TS))
     if first > FIRST_CODE + MARGIN:
         raise ValueError(f"done rose after edge {first - 1}, later than the schedule allows")
-    if time[-1] < edge_time(LAST_EDGE):
+    if time[-1] < edge_time(LAST_EDGE) - 1e-12:
         raise ValueError(f"the run ends at {time[-1]:.4g} s, before edge {LAST_EDGE}")
     code = invariants.word(time, [wave[name] for name in CODE_NAMES], vdd, done + 2e-9)
-    edges = edge_time(np.arange(first, LAST_EDGE))
+    edges = edge_time(np.arange(first + 1, LAST_EDGE + 1))
     codes = sum((np.interp(edges, time, wave[name]) > half).astype(int) for name in DOUT_NAMES)
     starts = (0,) + tuple(step - first for step in STEPS)
     return Conversion(code, first, codes, starts)

@@ -340,3 +340,26 @@ def lines(parameters):
         else:
             out.append(f"{key} = {float(value):.6g}")
     return out
+
+
+def main(argv=None):
+    import argparse
+    import os
+    import sys
+
+    parser = argparse.ArgumentParser(description="print the model's block parameters at signoff's corner")
+    parser.add_argument("--temp", type=float, help="temperature instead of the corner's, C")
+    args = parser.parse_args(argv)
+    try:
+        parameters = measure(Path(os.environ.get("SIGNOFF_DIR", ".")) / "blocks", temp=args.temp)
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"block decks failed: {error}", file=sys.stderr)
+        return 1
+    cpu = parameters.pop("cpu_s")
+    print("\n".join(lines(parameters)))
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -16,7 +16,9 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+# A failed measure keeps its old value and a missing vector only warns, so both fail the run.
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|is not available|\bfailed!",
+                   re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass(frozen=True)

@@ -31,7 +31,7 @@ def test_schedule_holds_each_window_after_its_settling():
     assert agree.STOP > agree.edge_time(agree.LAST_EDGE)
 
 
-def whole_ip_record(codes_by_edge, done_edge=70, code=6, lag=0.4e-9):
+def whole_ip_record(codes_by_edge, done_edge=71, code=6, lag=0.4e-9):
     """Outputs of the whole IP: done and the code word just after done_edge, and at every edge
     from then on the thermometer count codes_by_edge[n] on dout, moved just after the falling edge."""
     time = np.arange(0.0, agree.edge_time(agree.LAST_EDGE) + agree.TS, 0.25e-9)
@@ -54,9 +54,10 @@ def test_conversion_reads_the_code_of_every_edge_after_done():
     time, wave = whole_ip_record(codes)
     conversion = agree.read_conversion(time, wave, VDD)
     assert conversion.code == 6
-    assert conversion.first_edge == 71
-    assert np.array_equal(conversion.codes, codes[71:agree.LAST_EDGE])
-    assert conversion.starts == (0, agree.STEPS[0] - 71, agree.STEPS[1] - 71)
+    assert conversion.first_edge == 72
+    # each edge's decision shows on dout at the next edge
+    assert np.array_equal(conversion.codes, codes[73:agree.LAST_EDGE + 1])
+    assert conversion.starts == (0, agree.STEPS[0] - 72, agree.STEPS[1] - 72)
 
 
 def test_late_or_missing_done_raises():
@@ -99,10 +100,10 @@ def test_input_too_short_for_its_window_raises():
 
 
 def test_segments_follow_the_transistors():
-    codes = np.zeros(agree.LAST_EDGE - 71, dtype=int)
-    conversion = agree.Conversion(6, 71, codes, (0, agree.STEPS[0] - 71, agree.STEPS[1] - 71))
+    codes = np.zeros(agree.LAST_EDGE - 72, dtype=int)
+    conversion = agree.Conversion(6, 72, codes, (0, agree.STEPS[0] - 72, agree.STEPS[1] - 72))
     segments = agree.segments(conversion)
-    assert [s["cycles"] for s in segments] == [agree.STEPS[0] - 71, agree.SEGMENT, agree.SEGMENT]
+    assert [s["cycles"] for s in segments] == [agree.STEPS[0] - 72, agree.SEGMENT, agree.SEGMENT]
     assert sum(s["cycles"] for s in segments) == codes.size
     assert [s["dc"] for s in segments] == pytest.approx([-0.25, 0.0, 0.15])
 
