@@ -150,6 +150,7 @@ QUANT_NAMES = ["vin", "clkq"] + [f"u{k}" for k in range(UNITS)]
 DECISION_LEAD = 0.5e-9  # a decision is read off the DAC this long before the next sampling edge
 SETTLED = 30e-9  # the latches' power-up state has been clocked out by then
 RAMP_END = 0.1  # V; a fall of the input larger than this ends the ramp
+CHATTER_EDGES = 3  # 24 mV of ramp
 INPUT_LEAD = 0.3e-9  # the input is read this long before each sampling edge, ahead of the kickback
 
 
@@ -173,8 +174,10 @@ def thresholds(time, wave, vdd):
     """Input level at which each comparator turns on, differential, from a rising ramp.
 
     The decision taken at a sampling edge is the sign of the unit's DAC output just before the
-    next edge. The ramp ends where the input first falls. Each unit must turn on exactly once
-    on it; its threshold is halfway between the inputs at the last edge below and the first above.
+    next edge. The ramp ends where the input first falls. A comparator may answer both ways for
+    a few edges near its threshold (at ss_hot the outer two do), so its threshold is halfway
+    between the inputs at its first high and its last low decision, which must lie within
+    CHATTER_EDGES of each other.
     """
     edges = sampling_edges(time, wave, vdd)
     if edges.size < 3:
@@ -186,12 +189,13 @@ def thresholds(time, wave, vdd):
     levels = []
     for unit in range(UNITS):
         decisions = np.interp(edges[1:count + 1] - DECISION_LEAD, time, wave[f"u{unit}"]) > 0.0
-        turns = np.nonzero(decisions[1:] & ~decisions[:-1])[0]
-        drops = np.nonzero(~decisions[1:] & decisions[:-1])[0]
-        if turns.size != 1 or drops.size != 0 or decisions[0]:
-            raise ValueError(f"comparator {unit} does not turn on exactly once on the ramp")
-        k = turns[0]
-        levels.append(float(0.5 * (inputs[k] + inputs[k + 1])))
+        if decisions[0] or not decisions[-1]:
+            raise ValueError(f"comparator {unit} does not go from low to high over the ramp")
+        first_high = np.argmax(decisions)
+        last_low = decisions.size - 1 - np.argmax(~decisions[::-1])
+        if abs(last_low - first_high) > CHATTER_EDGES:
+            raise ValueError(f"comparator {unit} answers both ways from edge {first_high} to {last_low} of the ramp")
+        levels.append(float(0.5 * (inputs[first_high] + inputs[last_low])))
     if np.any(np.diff(levels) <= 0.0):
         raise ValueError(f"thresholds are not ascending: {levels}")
     return levels
@@ -300,17 +304,23 @@ def measure(workdir, temp=None, corner=None):
     cpu = {}
     for name in ("dc", "quant", "replica", "detector"):
         cpu[name] = spicerun.run(deck(name, corner, header), folder, name)
-
-    parameters = {"ts": TS}
-    parameters.update(dc_parameters(folder, corner.netlist))
-    time, wave = invariants.read_wrdata(folder / "quant.txt", QUANT_NAMES)
-    parameters["thresholds"] = thresholds(time, wave, corner.vdd)
-    parameters["delay"] = loop_delay(time, wave, corner.vdd)
-    time, wave = invariants.read_wrdata(folder / "replica.txt", REPLICA_NAMES)
-    parameters["tau_rep"] = replica_taus(time, wave, corner.vdd, parameters["vrefp"])
-    parameters["vth"] = detector_threshold(folder / "detector.txt", corner.vdd)
-    check(parameters)
+    parameters = read_parameters(folder, corner.netlist, corner.vdd)
     parameters["cpu_s"] = cpu
+    return parameters
+
+
+def read_parameters(folder, netlist, vdd):
+    """The parameters from the files that the block decks wrote in `folder`."""
+    folder = Path(folder)
+    parameters = {"ts": TS}
+    parameters.update(dc_parameters(folder, netlist))
+    time, wave = invariants.read_wrdata(folder / "quant.txt", QUANT_NAMES)
+    parameters["thresholds"] = thresholds(time, wave, vdd)
+    parameters["delay"] = loop_delay(time, wave, vdd)
+    time, wave = invariants.read_wrdata(folder / "replica.txt", REPLICA_NAMES)
+    parameters["tau_rep"] = replica_taus(time, wave, vdd, parameters["vrefp"])
+    parameters["vth"] = detector_threshold(folder / "detector.txt", vdd)
+    check(parameters)
     return parameters
 
 

@@ -136,6 +136,23 @@ def test_loop_delay_is_read_from_the_sampling_edge():
     assert blocks.loop_delay(time, wave, VDD) == pytest.approx(7.1e-9, abs=2e-12)
 
 
+def test_comparator_that_answers_both_ways_near_its_threshold():
+    time, wave = quantizer_record()
+    edges = blocks.sampling_edges(time, wave, VDD)
+    sampled = np.interp(edges - blocks.INPUT_LEAD, time, wave["vin"])
+    first = int(np.argmax(sampled > TRUE_THRESHOLDS[0]))
+    # one low answer after the first high one, as comparator 0 gives at ss_hot
+    late = (time > edges[first + 1] + 6.6e-9) & (time < edges[first + 2] + 6.6e-9)
+    wave["u0"] = np.where(late, -0.5, wave["u0"])
+    found = blocks.thresholds(time, wave, VDD)
+    assert found[0] == pytest.approx(0.5 * (sampled[first] + sampled[first + 1]), abs=1e-6)
+    # a comparator that keeps answering both ways has no threshold
+    late = (time > edges[first + 1] + 6.6e-9) & (time < edges[first + 8] + 6.6e-9)
+    wave["u0"] = np.where(late & (np.floor((time - 5e-9) / TS) % 2 == 0), -0.5, wave["u0"])
+    with pytest.raises(ValueError):
+        blocks.thresholds(time, wave, VDD)
+
+
 def test_comparator_that_never_turns_on_raises():
     time, wave = quantizer_record(levels=TRUE_THRESHOLDS[:6] + [0.6])
     with pytest.raises(ValueError):
