@@ -13,9 +13,9 @@ CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
 LVS_NETLISTS := $(foreach c,$(CELLS),build/lvs/$(c).spice)
 
-.PHONY: all setup netlists logic stimulus layout test signoff check main tolerance warmup crossings clean
+.PHONY: all setup netlists logic stimulus model-build model layout test signoff check main tolerance warmup crossings clean
 
-all: netlists logic stimulus
+all: netlists logic stimulus model-build
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
 
@@ -36,6 +36,20 @@ logic: build/calsar.vvp
 build/calsar.vvp: rtl/calsar.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# REAL-NUMBER MODEL
+# Verilated once; every model run executes this binary through cocotb.
+MODEL_SOURCES := rtl/calsar.sv model/replica.sv model/modulator.sv model/kazrc_model.sv
+
+model-build: build/model/kazrc_model
+
+build/model/kazrc_model: $(MODEL_SOURCES) kazrc/model.py
+	$(PYTHON) -m kazrc.model build
+	@test -x $@
+
+# The nominal model converting -3 dBFS for 65536 cycles: SNDR and build/model_spectrum.png.
+model: model-build
+	OMP_NUM_THREADS=1 $(PYTHON) -m kazrc.model spectrum --cycles 65536 --plot build/model_spectrum.png --workdir build/model_spectrum
 
 # BENCH STIMULUS
 # Seeded clocks with 5 ps rms jitter; the seed names the record.

@@ -91,6 +91,36 @@ def jitter_snr_db(sigma, psi, amplitude=AMPLITUDE, frequency=F_INPUT, fs=loop.FS
     return 10.0 * np.log10(0.5 * amplitude**2 / noise)
 
 
+# MODEL AGAINST THE CLOSED FORM
+
+def predicted_snr_db(sigma, psi, amplitude, frequency, free_noise, fs=loop.FS, band=loop.BAND,
+                     levels=loop.LEVELS):
+    """SNR that a model run with rms jitter sigma should show.
+
+    amplitude (FS) and free_noise (FS^2, in band) come from the model's jitter-free run of
+    the same input, so the closed form only has to account for the jitter.
+    """
+    if not (np.isfinite(free_noise) and free_noise >= 0.0):
+        raise ValueError(f"jitter-free noise must be a non-negative power, not {free_noise}")
+    if not (np.isfinite(amplitude) and amplitude > 0.0):
+        raise ValueError(f"amplitude must be positive, not {amplitude}")
+    return jitter_snr_db(sigma, psi, amplitude, frequency, fs, band, levels,
+                         other_noise=free_noise)
+
+
+def worst_deviation(model_db, predicted_db):
+    """(largest |model - prediction| in dB, its index) over paired points."""
+    model_db = np.asarray(model_db, dtype=float)
+    predicted_db = np.asarray(predicted_db, dtype=float)
+    if model_db.ndim != 1 or model_db.size == 0 or model_db.shape != predicted_db.shape:
+        raise ValueError("model and prediction must be paired, non-empty lists")
+    if not (np.all(np.isfinite(model_db)) and np.all(np.isfinite(predicted_db))):
+        raise ValueError("model or prediction holds NaN or infinite values")
+    deviation = np.abs(model_db - predicted_db)
+    index = int(np.argmax(deviation))
+    return float(deviation[index]), index
+
+
 # PLOT
 
 def plot_terms(path, k=None, delay=loop.DELAY):
