@@ -13,7 +13,7 @@ CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
 LVS_NETLISTS := $(foreach c,$(CELLS),build/lvs/$(c).spice)
 
-.PHONY: all setup netlists logic stimulus layout test signoff check main tolerance warmup crossings clean
+.PHONY: all setup netlists logic logic-test flow stimulus layout test signoff check main tolerance warmup crossings clean
 
 all: netlists logic stimulus
 
@@ -36,6 +36,14 @@ logic: build/calsar.vvp
 build/calsar.vvp: rtl/calsar.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# The logic bench and the reset test alone, in build/logic; the flow in build/flow.
+logic-test:
+	$(PYTHON) benches/logic.py logic
+	$(PYTHON) benches/logic.py reset
+
+flow:
+	$(PYTHON) benches/flow.py
 
 # BENCH STIMULUS
 # Seeded clocks with 5 ps rms jitter; the seed names the record.
