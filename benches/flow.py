@@ -17,11 +17,12 @@ CORNERS = ("slow", "fast")
 STAGES = ("finish", "drc")
 
 
+# make runs in the work folder, so that nothing the flow writes to its current folder lands in $FLOW_HOME.
 def make(flow_home, work, *targets, **variables):
-    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+    command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"WORK_HOME={work}", "NUM_CORES=1", *targets]
     command += [f"{name}={value}" for name, value in variables.items()]
-    result = subprocess.run(command, capture_output=True, text=True)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=work)
     log = work / f"make_{targets[-1]}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
