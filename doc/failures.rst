@@ -311,3 +311,17 @@ state until done, and the tight run's operating point, with gmin stepping, picke
 code than the deck's, so the integrators left reset from different states. A ``.nodeset`` did
 not hold the latches. The comparison now holds every run at code 0 with ``.ic`` while its
 operating point is found, and then compares integration alone.
+
+Coverage check fooled by ``$isunknown``
+---------------------------------------
+
+The logic bench's coverage check first failed at every code. Icarus 13 returns 1 from
+``$isunknown`` on a concatenation even when every bit of it is known (``$isunknown({det, det})``
+with det at 1). The logic bench and the reset test now test one bit at a time.
+
+Automatic variable in an ``initial`` block
+------------------------------------------
+
+Icarus refused a variable declared ``automatic`` inside an ``initial`` block of the logic bench
+("Overriding the default variable lifetime is not yet supported"). The declaration moved to
+module scope.
