@@ -50,14 +50,98 @@ def calibration(run, out):
     print(f"wrote {out}")
 
 
+# MODEL: SPECTRUM, SNDR AGAINST LEVEL, SNR AGAINST JITTER
+LEVELS_DBFS = [-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0]
+JITTERS_PS = [1, 2, 5, 10, 20, 50, 100, 150, 200]
+MODEL_CYCLES = 16384
+MODEL_SEED = 4004  # every point's dT sequence and the tone's start
+
+
+def model_spectrum(out, work):
+    from kazrc import model
+    params = model.nominal_params()
+    cycles = 65536
+    record, result, frequency, tone_bin = model.convert_tone(params, cycles, 5e-12, MODEL_SEED,
+                                                             workdir=work / "spectrum")
+    model.plot_spectrum(record.levels()[model.SETTLE:], result, frequency, out,
+                        f"model, nominal parameters, {cycles} cycles, tone bin {tone_bin}, 5 ps rms jitter")
+    print(f"{out}: SNDR {result.sndr_db:.2f} dB, code {record.code}")
+
+
+def level(out, work):
+    from kazrc import model, spectrum
+    params = model.nominal_params()
+    frequency, tone_bin = model.coherent_frequency(MODEL_CYCLES, 1.9e6, 1.0 / params["ts"])
+    sndr = []
+    for dbfs in LEVELS_DBFS:
+        amplitude = model.FULL_SCALE * 10.0**(dbfs / 20.0)
+        record = model.run(params, [{"cycles": model.SETTLE + MODEL_CYCLES, "sine": [amplitude, frequency]}],
+                           jitter_rms=5e-12, seed=MODEL_SEED, workdir=work / f"level{dbfs}")
+        result = spectrum.analyse(record.levels()[model.SETTLE:], frequency, 1.0 / params["ts"])
+        sndr.append(result.sndr_db)
+        print(f"{dbfs} dBFS: SNDR {result.sndr_db:.2f} dB, v2 peak {np.max(np.abs(record.v2)):.3f} V")
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    ax.plot(LEVELS_DBFS, sndr, marker="o")
+    ax.axhline(60, color="0.5", linestyle=":")
+    ax.set_xlabel("input level (dBFS)")
+    ax.set_ylabel("SNDR in 2 MHz (dB)")
+    ax.set_title(f"Model, nominal parameters: {MODEL_CYCLES} cycles a point, tone bin {tone_bin}, "
+                 "5 ps rms jitter", fontsize=9)
+    ax.grid(True, linewidth=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"wrote {out}")
+
+
+def jitter_plot(out, work):
+    from kazrc import jitter, loop, model
+    params = model.nominal_params()
+    psi = jitter.psi_eigen(loop.ntf_from_coefficients(loop.DESIGN))
+    record, free, frequency, tone_bin = model.convert_tone(params, MODEL_CYCLES, 0.0, MODEL_SEED,
+                                                           workdir=work / "free")
+    measured, predicted = [], []
+    for ps in JITTERS_PS:
+        record, result, _, _ = model.convert_tone(params, MODEL_CYCLES, ps * 1e-12, MODEL_SEED,
+                                                  workdir=work / f"j{ps}")
+        measured.append(result.sndr_db)
+        predicted.append(jitter.predicted_snr_db(ps * 1e-12, psi, free.amplitude, frequency,
+                                                 free.noise_power))
+        print(f"{ps} ps: model {measured[-1]:.2f} dB, prediction {predicted[-1]:.2f} dB")
+    dense = np.logspace(0, np.log10(200), 60)
+    curve = [jitter.predicted_snr_db(s * 1e-12, psi, free.amplitude, frequency, free.noise_power)
+             for s in dense]
+    alone = [jitter.jitter_snr_db(s * 1e-12, psi, free.amplitude, frequency) for s in dense]
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    ax.semilogx(dense, curve, label="prediction: closed form plus the model's jitter-free noise")
+    ax.semilogx(dense, alone, linestyle="--", label="closed form, jitter alone")
+    ax.semilogx(JITTERS_PS, measured, "o", label="model")
+    ax.axvspan(50, 200, color="0.92", zorder=0)
+    ax.set_xlabel("rms clock jitter (ps)")
+    ax.set_ylabel("SNR in 2 MHz (dB)")
+    ax.set_title(f"Model, nominal parameters, -3 dBFS: {MODEL_CYCLES} cycles a point, tone bin {tone_bin}",
+                 fontsize=9)
+    ax.grid(True, which="both", linewidth=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"wrote {out}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("plot", choices=["calibration"])
+    parser.add_argument("plot", choices=["calibration", "spectrum", "level", "jitter"])
     parser.add_argument("--run", type=Path, default=Path("build/signoff/kazrc"))
+    parser.add_argument("--work", type=Path, default=Path("build/plots"))
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
     if args.plot == "calibration":
         calibration(args.run, args.out)
+    elif args.plot == "spectrum":
+        model_spectrum(args.out, args.work)
+    elif args.plot == "level":
+        level(args.out, args.work)
+    else:
+        jitter_plot(args.out, args.work)
 
 
 if __name__ == "__main__":
