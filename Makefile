@@ -13,9 +13,9 @@ CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
 LVS_NETLISTS := $(foreach c,$(CELLS),build/lvs/$(c).spice)
 
-.PHONY: all setup netlists logic stimulus layout test signoff check main tolerance warmup crossings clean
+.PHONY: all setup netlists logic logic-test flow stimulus model-build model layout test signoff check main tolerance warmup crossings clean
 
-all: netlists logic stimulus
+all: netlists logic stimulus model-build
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
 
@@ -36,6 +36,28 @@ logic: build/calsar.vvp
 build/calsar.vvp: rtl/calsar.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# REAL-NUMBER MODEL
+# Verilated once; every model run executes this binary through cocotb.
+MODEL_SOURCES := rtl/calsar.sv model/replica.sv model/modulator.sv model/kazrc_model.sv
+
+model-build: build/model/kazrc_model
+
+build/model/kazrc_model: $(MODEL_SOURCES) kazrc/model.py
+	$(PYTHON) -m kazrc.model build
+	@test -x $@
+
+# The nominal model converting -3 dBFS for 65536 cycles: SNDR and build/model_spectrum.png.
+model: model-build
+	OMP_NUM_THREADS=1 $(PYTHON) -m kazrc.model spectrum --cycles 65536 --plot build/model_spectrum.png --workdir build/model_spectrum
+
+# The logic bench and the reset test alone, in build/logic; the flow in build/flow.
+logic-test:
+	$(PYTHON) benches/logic.py logic
+	$(PYTHON) benches/logic.py reset
+
+flow:
+	$(PYTHON) benches/flow.py
 
 # BENCH STIMULUS
 # Seeded clocks with 5 ps rms jitter; the seed names the record.
@@ -95,8 +117,11 @@ check: test signoff
 
 # The whole IP converting -3 dBFS at 1.9 MHz at tt on transistors: SNDR and spectrum.
 main: setup all
-	KAZRC_PLOT=$(CURDIR)/build/spectrum.png signoff sim signoff/kazrc.toml tran --corner tt
-	@echo "spectrum: build/spectrum.png"
+	@echo "make main: the whole IP on transistors at tt, calibration then 1024 cycles of a -3 dBFS, 1.9 MHz sine"
+	@echo "make main: about 14 minutes of one core (13 to 16 in CI), started $$(date +%H:%M)"
+	@echo "make main: the run's folder is build/main/spec/tran/tt, and signoff prints the figures when it ends"
+	KAZRC_PLOT=$(CURDIR)/build/spectrum.png signoff sim signoff/kazrc.toml tran --corner tt --out build/main
+	@echo "make main: SNDR is sndr_db above; spectrum in build/spectrum.png"
 
 clean:
 	rm -rf build
