@@ -155,13 +155,12 @@ INPUT_LEAD = 0.3e-9  # the input is read this long before each sampling edge, ah
 
 
 def rising_edges(time, wave, level):
-    edges, start = [], 0.0
-    while True:
-        edge = invariants.first_crossing(time, wave, level, after=start)
-        if edge is None:
-            return np.array(edges)
-        edges.append(edge)
-        start = edge + 0.25 * TS
+    """Every upward crossing of `level`, linearly interpolated."""
+    wave = np.asarray(wave)
+    above = wave > level
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - wave[k]) / (wave[k + 1] - wave[k])
+    return time[k] + fraction * (time[k + 1] - time[k])
 
 
 def sampling_edges(time, wave, vdd):
