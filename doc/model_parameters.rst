@@ -56,5 +56,56 @@ model converts the same three inputs at the code that the transistors found. The
 ``error_pct_fs`` is the worst difference of the three sinc2 outputs, in percent of full
 scale.
 
-The transient sets the bench's length: 72 cycles to done and three windows of 271 cycles,
-888 cycles in all.
+The transient sets the bench's length: done rises after edge 71, the first input's window
+starts 4 cycles later than that needs, and three inputs of 271 cycles follow, 889 cycles
+(11.1 µs) in all.
+
+Results
+-------
+
+``signoff sim signoff/kazrc.toml agree --corner C --samples 0`` at each corner, int1
+extracted and every other block as its schematic. tt, ss_cold and ss_hot ran on 6bf7d2c and
+ff_hot on 8f71563, whose block readers give the same parameters from the same deck output.
+The model is the real-number model of ``kazrc/model.py`` at the code that the transistors
+found, which is also the code that the model's own calibration finds from these parameters
+at every corner.
+
+======================== ======== ======== ======== ========
+Input                    tt       ss_cold  ss_hot   ff_hot
+======================== ======== ======== ======== ========
+−0.5 FS, transistors     −0.49616 −0.49622 −0.49623 −0.49690
+−0.5 FS, model           −0.49602 −0.49646 −0.49662 −0.49665
+0, transistors           −0.00017 0.00030  0.00012  0.00000
+0, model                 0.00009  0.00002  0.00002  −0.00000
++0.3 FS, transistors     0.29762  0.29834  0.29818  0.29843
++0.3 FS, model           0.29780  0.29811  0.29815  0.29850
+error_pct_fs (at most 1) 0.026    0.028    0.038    0.024
+capacitor code           6        15       0        12
+======================== ======== ======== ======== ========
+
+Both sides read a DC gain of 0.992 to 0.995, above the 1/(1 + Rin/Rg) = 0.983 of the
+resonator alone. The reference pins sit 2 to 3 mV inside their sources, and each DAC unit
+reads 0.9% to 1.2% above 7·Rin with its switch. The source's 50 Ω and op-amp 1's finite gain
+take back part of it.
+
+Block parameters at the four corners (means over units where there are seven):
+
+================================ ========= ========= ========= =========
+Parameter                        tt        ss_cold   ss_hot    ff_hot
+================================ ========= ========= ========= =========
+vrefp − vrefn at the pins (V)    0.4952    0.4943    0.4960    0.4947
+R_u of int1 over 7·Rin           1.0089    1.0098    1.0117    1.0117
+A0 of op-amp 1 / op-amp 2        260 / 445 268 / 459 247 / 414 191 / 329
+GBW of op-amp 1 / op-amp 2 (MHz) 411 / 457 537 / 599 314 / 351 486 / 554
+loop delay (Ts)                  0.536     0.547     0.545     0.528
+worst threshold error (mV)       11.1      5.8       10.7      5.6
+vth (V)                          0.8945    0.8923    0.8989    0.8993
+================================ ========= ========= ========= =========
+
+Run time
+--------
+
+CPU time of each bench run (``/usr/bin/time`` of ``signoff sim``, three runs at a time on the
+8-core machine): tt 12.1 minutes, ss_cold 10.9, ss_hot 10.8 and ff_hot 10.8, 44.6 in all.
+The whole-IP transient takes 9.7 to 11.1 of them, the block decks 48 to 59 seconds and the
+model about 2 seconds. Three sinc2 windows of 255 codes set the transient's length.
