@@ -29,9 +29,9 @@ We measure each value the way the loop uses it, so that the model needs no corre
   from −0.54 to +0.54 V, loaded as in the loop. Each threshold is halfway between the inputs
   of its first high decision and its last low one, so it is known to within about 4 mV. At
   ss_hot the outer two comparators answer high, low and high again on three edges of the
-  ramp, and the threshold is then the middle of that span. The loop
-  delay is the mean time from the comparators' clock edge to each unit's differential zero
-  crossing, over a rise and a fall of all seven units.
+  ramp, and the threshold is then the middle of that span. The loop delay is the mean time
+  from the comparators' clock edge to each unit's differential zero crossing, over a rise and
+  a fall of all seven units.
 - ``replica.sp`` runs the 16 calibration trials that calsar would, one at each code, with
   arm and read timed as calsar's. τ_rep at a code is the time constant that takes a node
   released from vss to its level at the read edge in exactly 12 cycles towards vrefp, so the
@@ -50,15 +50,15 @@ Agreement bench
 does but with a clean 80 MHz clock. It calibrates once and then converts −0.5, 0 and +0.3 of
 full scale (±0.5 V differential) in turn, each driven through 50 Ω per side. Every input is
 held for 16 cycles of settling and a 255-tap window, the sinc2 of ``kazrc/sinc.py`` at ratio
-128. The closed loop's slowest poles lie at 0.71 a cycle, so 16 cycles leave under 0.01% of
-full scale of a step in the window. The block decks then run at the same corner and the
+128. In the sampled loop of ``kazrc/modulator.py`` the slowest closed-loop poles lie at 0.71
+a cycle, and after 16 cycles a step of 0.5 of full scale moves the window's output by under
+0.01% of full scale. The block decks then run at the same corner and the
 model converts the same three inputs at the code that the transistors found. The figure
 ``error_pct_fs`` is the worst difference of the three sinc2 outputs, in percent of full
 scale.
 
-The transient sets the bench's length: done rises after edge 71, the first input's window
-starts 4 cycles later than that needs, and three inputs of 271 cycles follow, 889 cycles
-(11.1 µs) in all.
+The transient sets the bench's length. done rises after edge 71, 4 more cycles allow for a
+later done, and three inputs of 271 cycles follow, 889 cycles (11.1 µs) in all.
 
 Results
 -------
