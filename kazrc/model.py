@@ -240,32 +240,44 @@ def run(params, segments, jitter_rms=0.0, seed=1, workdir=None, code=None,
     segments: [{"cycles": N, "dc": volts}] or [{"cycles": N, "sine": [volts, hertz]}],
     differential, one after the other. jitter_dt overrides the seeded sequence.
     """
+    check_params(params)
     check_segments(segments)
     if code is not None and not 0 <= int(code) < CODES:
         raise ValueError(f"code must lie in 0..{CODES - 1}, not {code}")
-    binary = Path(build_dir) / TOP
-    if not binary.is_file():
-        raise FileNotFoundError(f"{binary} is not built; run make model-build")
-
     total = sum(int(s["cycles"]) for s in segments)
     if jitter_dt is None:
         jitter_dt = jitter_sequence(total, jitter_rms, seed)
     jitter_dt = np.asarray(jitter_dt, dtype=float)
     if jitter_dt.shape != (total,) or not np.all(np.isfinite(jitter_dt)):
         raise ValueError(f"jitter_dt must hold {total} finite values")
+    if not (Path(build_dir) / TOP).is_file():
+        raise FileNotFoundError(f"{Path(build_dir) / TOP} is not built; run make model-build")
 
     keep = workdir is not None
-    workdir = Path(workdir).resolve() if keep else Path(tempfile.mkdtemp(prefix="kazrc_model_"))
-    workdir.mkdir(parents=True, exist_ok=True)
-    parameter_file = workdir / "params.txt"
+    folder = Path(workdir).resolve() if keep else Path(tempfile.mkdtemp(prefix="kazrc_model_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    parameter_file = folder / "params.txt"
     write_parameter_file(params, parameter_file)
+    try:
+        return simulate(parameter_file, segments, jitter_dt, code, seed, folder, build_dir,
+                        ts=float(params["ts"]))
+    finally:
+        if not keep:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+def simulate(parameter_file, segments, jitter_dt, code, seed, workdir, build_dir=BUILD,
+             ts=loop.TS):
+    """One run of the built model on a parameter file as the model reads it."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
     output = workdir / "record.npz"
     if output.exists():
         output.unlink()
     job = workdir / "job.json"
     job.write_text(json.dumps({
-        "ts": float(params["ts"]), "segments": segments, "code": code,
-        "jitter_dt": jitter_dt.tolist(), "output": str(output)}))
+        "ts": ts, "segments": segments, "code": None if code is None else int(code),
+        "jitter_dt": np.asarray(jitter_dt, float).tolist(), "output": str(output)}))
 
     # the runner hands its own sys.path to the simulator's Python as PYTHONPATH
     added = str(ROOT / "model") not in sys.path
@@ -275,7 +287,7 @@ def run(params, segments, jitter_rms=0.0, seed=1, workdir=None, code=None,
     try:
         results = runner().test(test_module="cocotb_bench", hdl_toplevel=TOP,
                                 hdl_toplevel_lang="verilog", build_dir=Path(build_dir).resolve(),
-                                test_dir=workdir, plusargs=[f"+params={parameter_file}"],
+                                test_dir=workdir, plusargs=[f"+params={Path(parameter_file).resolve()}"],
                                 extra_env={"KAZRC_MODEL_JOB": str(job)}, seed=seed,
                                 log_file=workdir / "model.log")
         from cocotb_tools.check_results import get_results
@@ -285,17 +297,13 @@ def run(params, segments, jitter_rms=0.0, seed=1, workdir=None, code=None,
     finally:
         if added:
             sys.path.remove(str(ROOT / "model"))
-    if tests != 1 or failures:
+    if tests != 1 or failures or not output.is_file():
         raise RuntimeError(f"model run failed; see {workdir / 'model.log'}")
     cpu = _children_cpu() - start
-    if not output.is_file():
-        raise RuntimeError(f"model run wrote no record; see {workdir / 'model.log'}")
+
     data = np.load(output)
-    record = Record(codes=data["codes"], code=int(data["code"]),
-                    cal_cycles=int(data["cal_cycles"]), v2=data["v2"], cpu_seconds=cpu)
-    if not keep:
-        shutil.rmtree(workdir, ignore_errors=True)
-    return record
+    return Record(codes=data["codes"], code=int(data["code"]),
+                  cal_cycles=int(data["cal_cycles"]), v2=data["v2"], cpu_seconds=cpu)
 
 
 def _children_cpu():
