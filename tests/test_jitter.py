@@ -75,3 +75,40 @@ def test_other_noise_adds():
 def test_negative_jitter_raises():
     with pytest.raises(ValueError):
         jitter.jitter_noise(-1e-12, 5.6)
+
+
+# MODEL AGAINST THE CLOSED FORM
+
+def test_prediction_adds_the_free_noise():
+    psi, amplitude, frequency = 2.9, 0.69, 1.9e6
+    alone = jitter.jitter_noise(100e-12, psi, amplitude, frequency)
+    signal = amplitude**2 / 2.0
+    assert jitter.predicted_snr_db(100e-12, psi, amplitude, frequency, alone) == pytest.approx(
+        10.0 * np.log10(signal / (2.0 * alone)))
+    assert jitter.predicted_snr_db(0.0, psi, amplitude, frequency, alone) == pytest.approx(
+        10.0 * np.log10(signal / alone))
+    # twice the jitter is four times its noise
+    assert (jitter.predicted_snr_db(200e-12, psi, amplitude, frequency, 0.0)
+            == pytest.approx(jitter.predicted_snr_db(100e-12, psi, amplitude, frequency, 0.0) - 6.0206,
+                             abs=1e-3))
+
+
+def test_prediction_refuses_bad_inputs():
+    for amplitude, free in ((0.0, 1e-7), (0.69, -1e-7), (0.69, float("nan")), (float("nan"), 1e-7)):
+        with pytest.raises(ValueError):
+            jitter.predicted_snr_db(50e-12, 2.9, amplitude, 1.9e6, free)
+
+
+def test_worst_deviation_in_both_orders():
+    assert jitter.worst_deviation([60.0, 58.0, 55.0], [60.2, 56.5, 55.3]) == pytest.approx((1.5, 1))
+    assert jitter.worst_deviation([55.0, 58.0, 60.0], [55.3, 56.5, 60.2]) == pytest.approx((1.5, 1))
+    # a model below the prediction counts as much as one above it
+    assert jitter.worst_deviation([60.0, 55.0], [59.0, 57.0]) == pytest.approx((2.0, 1))
+    assert jitter.worst_deviation([55.0, 60.0], [57.0, 59.0]) == pytest.approx((2.0, 0))
+
+
+def test_worst_deviation_refuses_bad_inputs():
+    for model_db, predicted_db in (([], []), ([60.0], [60.0, 61.0]), ([float("nan")], [60.0]),
+                                   ([60.0], None)):
+        with pytest.raises((ValueError, TypeError)):
+            jitter.worst_deviation(model_db, predicted_db)
