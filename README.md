@@ -250,10 +250,11 @@ fault `tests/faults/dac_unit_wrong_sum.patch` lands the dp6 column on sump, and 
 
 The project needs `signoff`, the sign-off command installed on this machine: only a run whose
 last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog,
-xschem, Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
+Verilator (5.046 here), xschem, Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
 
     make main     # the whole IP converting a -3 dBFS, 1.9 MHz sine at tt on transistors: SNDR and build/spectrum.png
     make check    # install, build, pytest, signoff run on every configuration, then signoff/pending
+    make model    # the real-number model at nominal values converting -3 dBFS for 65536 cycles: SNDR and build/model_spectrum.png
 
 `make check` is what `.ci/run` calls. Both install the Python packages of `requirements.txt`
 first. `make main` takes about 14 CPU minutes. Outside CI, `make warmup`, `make crossings` and
@@ -268,6 +269,7 @@ layout` draws int1 into `build/layout/`.
 | spice/ | hand-written upper levels: int1, int2, quantizer, dac, caldet, kazrc |
 | layout/ | the Magic script that draws int1, and the script of its picture |
 | rtl/ | calsar.sv |
+| model/ | the real-number model: loop, replica and top in SystemVerilog, and the cocotb bench that drives it (doc/model.rst) |
 | benches/ | ngspice decks, their post scripts, the jitter command bench, and the warm-up and crossing runs with their configuration (outside.toml) |
 | kazrc/ | loop and jitter analysis, SNDR, RC and invariant measurement, sinc2, bench stimulus |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
