@@ -146,31 +146,33 @@ form over 65536 cycles. The same jitter error computed from the model's own code
 within 2%.
 
 Block parameters from the decks (``signoff sim signoff/kazrc.toml model``, sample 0, 16384
-cycles at bin 389, 1.8994 MHz):
+cycles at bin 389, 1.8994 MHz; the model at dbb24e4 with the block decks of 8f71563):
 
 =========  ====  ======  ======  =============  ==============
 Corner     Code  α1      α2      SNDR, 5 ps     SNDR, 20 ps
 =========  ====  ======  ======  =============  ==============
-tt         6     0.975   1.008   63.98 dB       63.96 dB
-ss_cold    15    0.965   0.986   64.00 dB       63.17 dB
-ff_hot     12    0.961   0.994   63.80 dB       63.50 dB
+tt         6     0.975   1.008   63.96 dB       63.92 dB
+ss_cold    15    0.965   0.986   64.42 dB       63.28 dB
+ss_hot     0     0.992   1.041   64.43 dB       64.32 dB
+ff_hot     12    0.961   0.994   63.57 dB       64.55 dB
 =========  ====  ======  ======  =============  ==============
 
-ss_hot did not run: the block decks' flash ramp stopped the bench. α is the passive
-Ts/(R·C) at the code against the loop's design value; α1 sits below α2 because c1 from the
-extracted int1 carries about 83 fF more than c2.
+α is the passive Ts/(R·C) at the code against the loop's design value. α1 sits below α2
+because c1 from the extracted int1 carries about 83 fF more than c2. The mismatch samples
+of the rows were not run here.
 
-Warm-up (``model_warmup`` at tt): calibrated at −40 C (code 6) and converting at 125 C, α1
-0.920 and α2 0.957, 62.69 dB; calibrated at 125 C (code 5) and converting at −40 C, α1
-1.050 and α2 1.084, 64.87 dB.
+Warm-up (``model_warmup`` at tt, same commits): calibrated at −40 C (code 6) and converting
+at 125 C, α1 0.920 and α2 0.957, 62.09 dB; calibrated at 125 C (code 5) and converting at
+−40 C, α1 1.050 and α2 1.084, 65.91 dB. The transistor warm-up run found code 7 at −40 C.
 
 Planted fault
 -------------
 
 ``tests/faults/int1_dac_unit_shorted.patch`` shorts one of the seven units of the dn3
 column in int1's layout. The block decks then read ru1[3] as 65.2 kΩ against 70.6 kΩ, and
-the model's SNDR (sample 0) falls to 57.43 dB at tt, 57.02 dB at ss_cold and 56.86 dB at
-ff_hot. LVS of int1 fails on the same slip.
+the model's SNDR (sample 0) falls to 57.43 dB at tt, 57.02 dB at ss_cold, 57.04 dB at
+ss_hot and 56.86 dB at ff_hot (ss_hot on the block decks of 8f71563, the others on those of
+9ae270b). LVS of int1 fails on the same slip.
 We held the sensitivity on nominal values first: one element's weight 4.8% off (one side
 of it 10% long) leaves 60.2 dB, 7.7% off (one of seven units shorted on one side) 56.4 dB,
 and 10% off on both sides 55.1 dB. A DAC unit of int2 20% off on one side costs under
@@ -184,6 +186,7 @@ CPU time on this machine, one thread:
 - the Verilator build, 27 s;
 - a model run of 17408 decisions with calibration, 1.3 to 1.6 s of simulator and cocotb,
   and 2.8 s for 66560 decisions;
-- the model bench at one corner and sample, 62 s, of which the block decks take 53 s;
-- the warm-up bench, 117 s, most of it two sets of block decks;
+- the model bench at one corner and sample, 62 to 70 s, of which the block decks take 53
+  to 60 s;
+- the warm-up bench, 124 s, most of it two sets of block decks;
 - the jitter bench, 19 s.

@@ -44,6 +44,7 @@ module modulator #(
   // into the two summing nodes, which stay constant between DAC edges.
   localparam int VC1 = 0, V1 = 1, VC2 = 2, V2 = 3, US = 4, UC = 5, UDC = 6, I1 = 7, I2 = 8;
   localparam int N = 9;
+  localparam real PI = 3.14159265358979;
 
   typedef real matrix_t [N][N];
   typedef real vector_t [N];
@@ -84,21 +85,30 @@ module modulator #(
   // Each op-amp is a single pole, dv/dt = wp*(A0*e - v) with wp = 2*pi*GBW/A0.
   // Summing node 1 sees C1 to the output; summing node 2 only resistors, so its voltage
   // is algebraic and Rz carries C2's current.
+  function automatic real pole(input int amplifier);
+    return 2.0 * PI * gbw[amplifier] / a0[amplifier];
+  endfunction
+
+  function automatic real node2_conductance;
+    real g2 = 1.0 / r2 + 1.0 / rz;
+    for (int j = 0; j < UNITS; j++)
+      g2 += 1.0 / ru2[j];
+    return g2;
+  endfunction
+
   function automatic void loop_matrix(input real omega, output matrix_t m);
     real gin, g1, g2, cap1, cap2, wp1, wp2;
     vector_t e1, node1, e2;
 
     cap1 = c1[code];
     cap2 = c2[code];
-    wp1  = 2.0 * 3.14159265358979 * gbw[0] / a0[0];
-    wp2  = 2.0 * 3.14159265358979 * gbw[1] / a0[1];
+    wp1  = pole(0);
+    wp2  = pole(1);
     gin  = 1.0 / (rin + RSOURCE);
     g1   = gin + 1.0 / rg;
-    g2   = 1.0 / r2 + 1.0 / rz;
-    for (int j = 0; j < UNITS; j++) begin
+    for (int j = 0; j < UNITS; j++)
       g1 += 1.0 / ru1[j];
-      g2 += 1.0 / ru2[j];
-    end
+    g2   = node2_conductance();
 
     for (int k = 0; k < N; k++) begin
       e1[k]    = real'(k == VC1) - real'(k == V1);
@@ -184,7 +194,7 @@ module modulator #(
     matrix_t m;
     if (!(delay > 0.0 && delay < ts))
       $fatal(1, "modulator: DAC delay %g s lies outside (0, %g) s", delay, ts);
-    loop_matrix(2.0 * 3.14159265358979 * vin_frequency, m);
+    loop_matrix(2.0 * PI * vin_frequency, m);
     exponential(m, delay, to_edge);
     exponential(m, ts - delay, after_edge);
     x[I1]           = dac_current(ru1, units);
@@ -200,19 +210,16 @@ module modulator #(
   // passes through it as an impulse of area q/G2: Rz carries its share onto C2 and
   // op-amp 2 integrates it.
   task automatic dac_edge;
-    real next_i1, next_i2, q1, q2, g2, wp2;
+    real next_i1, next_i2, q1, q2, g2;
     next_i1 = dac_current(ru1, next_units);
     next_i2 = dac_current(ru2, next_units);
-    g2 = 1.0 / r2 + 1.0 / rz;
-    for (int j = 0; j < UNITS; j++)
-      g2 += 1.0 / ru2[j];
-    wp2 = 2.0 * 3.14159265358979 * gbw[1] / a0[1];
-    q1  = (next_i1 - x[I1]) * jitter_dt;
-    q2  = (next_i2 - x[I2]) * jitter_dt;
+    g2      = node2_conductance();
+    q1      = (next_i1 - x[I1]) * jitter_dt;
+    q2      = (next_i2 - x[I2]) * jitter_dt;
 
     x[VC1] += q1 / c1[code];
     x[VC2] += q2 / g2 / (rz * c2[code]);
-    x[V2]  += wp2 * a0[1] * q2 / g2;
+    x[V2]  += pole(1) * a0[1] * q2 / g2;
     x[I1]   = next_i1;
     x[I2]   = next_i2;
     units   = next_units;
