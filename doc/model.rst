@@ -189,4 +189,7 @@ CPU time on this machine, one thread:
 - the model bench at one corner and sample, 62 to 70 s, of which the block decks take 53
   to 60 s;
 - the warm-up bench, 124 s, most of it two sets of block decks;
-- the jitter bench, 19 s.
+- the jitter bench, 17 s.
+
+In CI the model bench runs 20 times (four corners, five samples) and the planted fault reruns
+all 20, about 22 CPU minutes each; the warm-up and jitter benches add about 2.5 minutes.

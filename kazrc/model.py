@@ -209,9 +209,15 @@ def runner():
 
 def build(build_dir=BUILD):
     """Verilate and compile the model once; every run executes this binary."""
+    # Verilator unrolls loops up to 64 passes by default, which on the 9x9 matrix products
+    # ran for over 15 minutes; at 4 it takes a second. calsar's counter comparisons give
+    # width warnings, which are lint only.
     runner().build(sources=[ROOT / s for s in SOURCES], hdl_toplevel=TOP,
                    build_dir=build_dir, build_args=["--unroll-count", "4", "-Wno-fatal"],
                    always=True, log_file=Path(build_dir).parent / "model_build.log")
+    # the precompiled headers are 140 MB that no run reads, and every fault copies build/
+    for header in Path(build_dir).glob("*.gch"):
+        header.unlink()
 
 
 @dataclass
