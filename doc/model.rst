@@ -158,8 +158,9 @@ ff_hot     12    0.961   0.994   63.57 dB       64.55 dB
 =========  ====  ======  ======  =============  ==============
 
 α is the passive Ts/(R·C) at the code against the loop's design value. α1 sits below α2
-because c1 from the extracted int1 carries about 83 fF more than c2. The mismatch samples
-of the rows were not run here.
+because c1 from the extracted int1 carries about 83 fF more than c2. The five mismatch
+samples of the rows at tt read 62.90 to 64.94 dB with 5 ps and 62.57 to 64.50 dB with 20 ps;
+the samples at the other three corners were not run here.
 
 Warm-up (``model_warmup`` at tt, same commits): calibrated at −40 C (code 6) and converting
 at 125 C, α1 0.920 and α2 0.957, 62.09 dB; calibrated at 125 C (code 5) and converting at
