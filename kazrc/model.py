@@ -36,7 +36,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, sinc, spectrum
+from . import loop, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
