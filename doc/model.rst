@@ -174,10 +174,12 @@ column in int1's layout. The block decks then read ru1[3] as 65.2 kΩ against 70
 the model's SNDR (sample 0) falls to 57.43 dB at tt, 57.02 dB at ss_cold, 57.04 dB at
 ss_hot and 56.86 dB at ff_hot (ss_hot on the block decks of 8f71563, the others on those of
 9ae270b). LVS of int1 fails on the same slip.
-We held the sensitivity on nominal values first: one element's weight 4.8% off (one side
-of it 10% long) leaves 60.2 dB, 7.7% off (one of seven units shorted on one side) 56.4 dB,
-and 10% off on both sides 55.1 dB. A DAC unit of int2 20% off on one side costs under
-1 dB, because int1's gain stands in front of it in band.
+
+We found the size of slip that shows on nominal values first (16384 cycles, two seeds).
+Element 3's resistance 4.8% high, which is one side of it drawn 10% long, leaves 60.2 dB;
+7.7% low, one of seven units shorted on one side, 56.4 dB; 10% high on both sides, 55.1 dB.
+The outer elements 0 and 6 matter less, about 60 dB at 7.7% low. A DAC unit of int2 20% off on one side costs under 1 dB, because int1's
+gain stands in front of it in band.
 
 Cost
 ----
