@@ -325,3 +325,31 @@ Automatic variable in an ``initial`` block
 Icarus refused a variable declared ``automatic`` inside an ``initial`` block of the logic bench
 ("Overriding the default variable lifetime is not yet supported"). The declaration moved to
 module scope.
+
+Verilator unrolling the model's matrices
+----------------------------------------
+
+The first build of the model ran for over 15 minutes, because Verilator unrolled every loop
+over the 9 × 9 state matrices. The build passes ``--unroll-count 4`` and takes seconds.
+
+Failed model runs that returned normally
+----------------------------------------
+
+cocotb's runner returns normally when its test fails, so a broken model run first looked like
+a finished one with an old record. ``kazrc/model.py`` now reads the runner's results file and
+fails on any failed or missing test. The runner also hands the simulator its own ``sys.path``
+and ignores ``PYTHONPATH`` in its environment, and it runs inside its test folder, so the
+bench module's folder is appended to ``sys.path`` and every path passed to it is absolute.
+
+Jitter points on short records
+------------------------------
+
+With 8192-cycle records the 150 ps point of the jitter prediction missed by 1.53 dB. Records
+of that length spread by 0.76 dB rms over jitter seeds. The jitter bench now analyses 32768
+cycles and the model benches 16384.
+
+Precompiled headers in the build
+--------------------------------
+
+The Verilator build left 140 MB of precompiled headers in ``build/model``, which signoff would
+copy for every planted fault. They are deleted once the binary is linked.
