@@ -88,6 +88,19 @@ resonator alone. The reference pins sit 2 to 3 mV inside their sources, and each
 reads 0.9% to 1.2% above 7·Rin with its switch. The source's 50 Ω and op-amp 1's finite gain
 take back part of it.
 
+The figure is sensitive to each of these. We ran the model again on the ss_cold record and
+parameters with one of them changed at a time (on 53e8a48):
+
+====================================================== ============
+Model run on the ss_cold record                        error_pct_fs
+====================================================== ============
+parameters as measured                                 0.028
+references at their sources, 1.15 V and 0.65 V         0.55
+DAC units as their resistors alone, no switch          0.44
+op-amp DC gain 1e5 instead of the loaded one           0.20
+no resonator (Rg of 1e12 Ω)                            0.94
+====================================================== ============
+
 Block parameters at the four corners (means over units where there are seven):
 
 ================================ ========= ========= ========= =========
