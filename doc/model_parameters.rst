@@ -96,7 +96,7 @@ Model run on the ss_cold record                        error_pct_fs
 ====================================================== ============
 parameters as measured                                 0.028
 references at their sources, 1.15 V and 0.65 V         0.55
-DAC units as their resistors alone, no switch          0.44
+DAC units at 7·Rin, as if they had no switch           0.44
 op-amp DC gain 1e5 instead of the loaded one           0.20
 no resonator (Rg of 1e12 Ω)                            0.94
 ====================================================== ============
