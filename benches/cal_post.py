@@ -23,15 +23,18 @@ INT1_NETS = {"p": (("inp", "sump"), "sump", "outn"), "n": (("inn", "sumn"), "sum
 
 
 def instance_products(values, folder):
-    """Rin*C1 of xint1 (its extraction) and R2*C2 of xint2 for each side, at every code."""
-    devices = rcmeas.read_subckt(os.path.join(folder, "cells.spice"), "int1")
+    """Rin*C1 of xint1 (its extraction, wiring included) and R2*C2 of xint2 for each side, at every code."""
+    cells = os.path.join(folder, "cells.spice")
+    devices = rcmeas.read_subckt(cells, "int1")
     show = rcmeas.read_show(os.path.join(folder, "resistors.txt"))
     show.update(rcmeas.read_show(os.path.join(folder, "capacitors.txt")))
     products = {}
     for side in SIDES:
         resistor_nets, summing, output = INT1_NETS[side]
+        # The summing node's wiring runs over the bank's output plate, so it adds to C1.
+        wiring = rcmeas.wiring_capacitance(cells, "int1", summing, output)
         products[f"rc1{side}"] = rcmeas.extracted_products(devices, show, "xint1", resistor_nets,
-                                                           summing, output)
+                                                           summing, output, wiring)
         r2 = rcmeas.resistance(values, [f"xint2.xrin{side}_{unit}" for unit in (1, 2, 3)])
         c2 = rcmeas.bank_capacitance(values, f"xint2.xc0{side}", f"xint2.xb{side}")
         products[f"rc2{side}"] = r2 * c2

@@ -353,3 +353,14 @@ Precompiled headers in the build
 
 The Verilator build left 140 MB of precompiled headers in ``build/model``, which signoff would
 copy for every planted fault. They are deleted once the binary is linked.
+
+rc_cal without the layout's wiring across C1
+--------------------------------------------
+
+rc_cal read int1's extraction by its devices: the input resistor and the bank's capacitors.
+The model's block decks also summed the extracted wiring between each summing node and its
+output, and found 83 fF there, because the summing node's metal4 runs over the bank's
+bottom plate, which is the output. That capacitance is in parallel with C1, so the integrator's
+RC is 3.4% longer at code 6 than the devices alone say, and the replica, drawn apart from
+int1, does not see it. rc_cal now adds it (at tt the error moved from 0.84% to 2.55%). The
+offset stays in the design: it uses 3.4% of the 8% budget at code 6.

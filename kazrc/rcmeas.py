@@ -338,18 +338,19 @@ def extracted_bank(devices, show, instance, summing, output):
     return fixed + sum(((codes >> bit) & 1) * group for bit, group in enumerate(groups))
 
 
-def extracted_products(devices, show, instance, resistor_nets, summing, output):
+def extracted_products(devices, show, instance, resistor_nets, summing, output, wiring=0.0):
     """R*C of one side of an extracted integrator at each of the 16 codes.
 
     resistor_nets: the two nets of its input resistor; summing and output: the nets of
-    its bank.
+    its bank; wiring: extracted wiring capacitance between those two nets, in parallel
+    with the bank.
     """
     resistors = [dev for dev, nodes, model in devices
                  if "res_" in model and set(nodes[:2]) == set(resistor_nets)]
     if not resistors:
         raise ValueError(f"no resistor between {resistor_nets[0]} and {resistor_nets[1]}")
     resistance = sum(_sum_resistance(show, f"r.{instance}.{dev}") for dev in resistors)
-    return resistance * extracted_bank(devices, show, instance, summing, output)
+    return resistance * (extracted_bank(devices, show, instance, summing, output) + wiring)
 
 
 def wiring_capacitance(path, name, net_a, net_b):

@@ -184,6 +184,14 @@ def test_extracted_side_gives_rc_at_every_code():
     assert tau[15] == pytest.approx(10e3 * 3.2e-12)
 
 
+def test_extracted_side_adds_wiring_to_every_code():
+    devices, show = _extracted()
+    tau = rcmeas.extracted_products(devices, show, "xint1", ("inp", "sump"), "sump", "outn",
+                                    wiring=0.3e-12)
+    assert tau[0] == pytest.approx(10e3 * 2.0e-12)
+    assert tau[15] == pytest.approx(10e3 * 3.5e-12)
+
+
 def test_extracted_side_with_its_resistor_nets_swapped():
     devices, show = _extracted()
     swapped = rcmeas.extracted_products(devices, show, "xint1", ("sump", "inp"), "sump", "outn")
