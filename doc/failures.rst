@@ -364,3 +364,35 @@ bottom plate, which is the output. That capacitance is in parallel with C1, so t
 RC is 3.4% longer at code 6 than the devices alone say, and the replica, drawn apart from
 int1, does not see it. rc_cal now adds it (at tt the error moved from 0.84% to 2.55%). The
 offset stays in the design: it uses 3.4% of the 8% budget at code 6.
+
+Detector read on a glitch in the replica deck
+---------------------------------------------
+
+The first replica block deck changed arm and read 0.1 ns after the clock pin's falling edge.
+That overlapped the buffered clock's high phase, the detector fired on the glitch, and the
+threshold search read vth as 1.059 V. arm and read now change 0.6 ns after the falling edge,
+as calsar's outputs follow the buffered clock, and vth reads 0.8945 V at tt, with the replica
+node at the read edge within 1 mV of the cal bench's.
+
+Block deck with the integrators in reset
+----------------------------------------
+
+The first DC block deck closed int1's and int2's reset switches. Op-amp 1's summing nodes
+then sat at 0.42 V, and the deck's copies of the R2 load, tied to vcm, pulled the ladder
+midpoint to 0.79 V. The deck now measures with the resets open and slow bench-side servos,
+and closes them only to read Rz.
+
+Flash thresholds from a narrow ramp
+-----------------------------------
+
+The threshold deck first required each comparator to turn exactly once on a rising ramp. At
+ss_hot the outer two answered high, low, high near their thresholds, and a mismatch sample at
+tt put comparator 0 44 mV off, beyond the ramp. The ramp now spans ±0.54 V, and a comparator
+may chatter for up to three edges, of which the middle is taken.
+
+ngspice's exit status after a failed measure
+--------------------------------------------
+
+ngspice exits with 0 after a failed ``meas`` and after a ``print`` of a missing vector, so a
+block deck could return old or no numbers as a finished run. ``kazrc/spicerun.py`` fails the
+run on either.

@@ -49,8 +49,8 @@ Agreement bench
 ``benches/agree.py`` runs one transient of the whole IP at each corner, as the tran bench
 does but with a clean 80 MHz clock. It calibrates once and then converts −0.5, 0 and +0.3 of
 full scale (±0.5 V differential) in turn, each driven through 50 Ω per side. Every input is
-held for 16 cycles of settling and a 255-tap window, the sinc2 of ``kazrc/sinc.py`` at ratio
-128. In the sampled loop of ``kazrc/modulator.py`` the slowest closed-loop poles lie at 0.71
+held for 16 cycles of settling and a 127-tap window, the sinc2 of ``kazrc/sinc.py`` at ratio
+64, whose one output is taken over 128 cycles. In the sampled loop of ``kazrc/modulator.py`` the slowest closed-loop poles lie at 0.71
 a cycle, and after 16 cycles a step of 0.5 of full scale moves the window's output by under
 0.01% of full scale. The block decks then run at the same corner and the
 model converts the same three inputs at the code that the transistors found. The figure

@@ -12,7 +12,8 @@ RELEASE = 50e-9  # rst_n rises
 FULL_SCALE = 0.5  # V differential, one DAC level
 LEVELS = (-0.5, 0.0, 0.3)  # FS
 SETTLE = 16  # cycles after each step before the window; the loop's slowest poles are 0.71 a cycle
-WINDOW = sinc.taps().size  # 255 codes give one sinc2 output at ratio 128
+RATIO = 64  # sinc2 of two 64-cycle boxcars, one output over 128 cycles
+WINDOW = sinc.taps(RATIO).size  # 127 codes give one sinc2 output
 SEGMENT = SETTLE + WINDOW
 FIRST_CODE = 72  # the first edge after done, which rises just after edge 71
 MARGIN = 4  # cycles of slack for done
@@ -137,7 +138,7 @@ def window_values(codes, starts, settle=SETTLE):
         first = start + settle
         if first + WINDOW > end:
             raise ValueError(f"input {k} holds {end - start} codes, fewer than {settle} + {WINDOW}")
-        values.append(float(sinc.decimate(codes[first:first + WINDOW])[0]))
+        values.append(float(sinc.decimate(codes[first:first + WINDOW], RATIO)[0]))
     return values
 
 

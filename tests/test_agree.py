@@ -26,7 +26,7 @@ def test_inputs_step_at_their_edges_and_are_differential():
 
 
 def test_schedule_holds_each_window_after_its_settling():
-    assert agree.WINDOW == 255
+    assert agree.WINDOW == 127
     assert agree.STEPS[0] - (agree.FIRST_CODE + agree.MARGIN) == agree.SEGMENT
     assert agree.STOP > agree.edge_time(agree.LAST_EDGE)
 
@@ -91,7 +91,7 @@ def test_windows_read_each_input_after_its_settling():
 def test_window_value_is_the_sinc2_mean_of_a_dither():
     codes = np.tile([5, 4], 400)
     assert agree.window_values(codes, (0,)) == pytest.approx([2 / 7], abs=1 / 128)
-    assert agree.window_values(codes, (0,))[0] == pytest.approx(sinc.decimate(codes[16:16 + 255])[0])
+    assert agree.window_values(codes, (0,))[0] == pytest.approx(sinc.decimate(codes[16:16 + 127], 64)[0])
 
 
 def test_input_too_short_for_its_window_raises():

@@ -129,8 +129,38 @@ record of that run), drawn by `benches/tran_post.py` with `KAZRC_PLOT` set, as `
 (schematic with int1 extracted, Hann window over the raw record, so the tone's own skirt shows
 beside it).
 
-Rows on the model (sndr, agreement, jitter_prediction and the stretch rows) and the logic rows
-are not built yet; they stand in `signoff/pending` with the crossing that still misses.
+rc_cal is the product of int1's extracted input resistor and its bank with the extracted wiring
+across it (83 fF between each summing node and its output), which the replica does not see;
+at code 6 the wiring alone lengthens int1's RC by 3.4%.
+
+The only row left in `signoff/pending` is the op-amp tail's margin at one crossing (below).
+
+### Model
+
+The real-number model (`doc/model.rst`) is kazrc in SystemVerilog under Verilator, driven by
+cocotb: the two integrators with their op-amps' gain and bandwidth, the resonator, the direct
+path through Rz, the DAC delay, seven thresholds, seven DAC units of each integrator and the
+calibration by calsar itself on a real-number replica. It steps the loop exactly between clock
+edges. The model bench takes its parameters from four small block decks that it simulates at
+the corner and mismatch sample signoff gives (`kazrc/blocks.py`, `doc/model_parameters.rst`),
+lets the model calibrate, and converts a −3 dBFS tone for 16384 cycles after 1024 cycles of
+settling (bin 389, 1.8994 MHz), once with 5 ps and once with 20 ps of rms jitter. The jitter
+bench holds the nominal model against the closed form over 50 to 200 ps (32768 cycles, bin
+779). The agreement bench runs the whole IP on transistors once a corner, calibrating and then
+converting −0.5, 0 and +0.3 of full scale in turn, and the model on the same inputs at the
+transistors' code, and compares the sinc2 averages (ratio 128, 255 taps, after 16 cycles of
+settling). The planted fault `tests/faults/int1_dac_unit_shorted.patch` shorts one unit of a
+DAC column in int1's layout; the block decks see it and the model's SNDR falls under 60 dB.
+
+### Calibration logic
+
+calsar has its own benches (`doc/logic.rst`): a self-checking Icarus bench around the
+real-number replica over the whole RC range and with resets pulsed mid-search (205 cases), a
+reset test that counts unknown outputs, and the stock OpenROAD flow on sky130hd with its slow
+and fast corners and a 5% derate. The planted fault `tests/faults/calsar_kept_bit_inverted.patch`
+keeps each bit on the wrong detector answer, and the logic bench catches it.
+
+`doc/datasheet.rst` gathers the figures over the four corners with their sources and plots.
 
 ### First integrator, extracted
 
@@ -254,12 +284,14 @@ Verilator (5.046 here), xschem, Magic, netgen and KLayout, and the sky130A kit u
 
     make main     # the whole IP converting a -3 dBFS, 1.9 MHz sine at tt on transistors: SNDR and build/spectrum.png
     make check    # install, build, pytest, signoff run on every configuration, then signoff/pending
-    make model    # the real-number model at nominal values converting -3 dBFS for 65536 cycles: SNDR and build/model_spectrum.png
+    make model    # the real-number model at nominal values converting -3 dBFS for 65536 cycles, in seconds: SNDR and build/model_spectrum.png
 
 `make check` is what `.ci/run` calls. Both install the Python packages of `requirements.txt`
-first. `make main` takes about 14 CPU minutes. Outside CI, `make warmup`, `make crossings` and
-`make tolerance` run the warm-up, crossing and simulator-setting comparisons above, and `make
-layout` draws int1 into `build/layout/`.
+first (cocotb among them). `make main` takes about 14 CPU minutes and says so before it starts.
+Outside CI, `make warmup`, `make crossings` and `make tolerance` run the warm-up, crossing and
+simulator-setting comparisons above, `make logic-test` and `make flow` run calsar's benches and
+flow into `build/`, and `make layout` draws int1 into `build/layout/`. The flow needs
+OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys.
 
 ## Layout of the repository
 
@@ -269,9 +301,10 @@ layout` draws int1 into `build/layout/`.
 | spice/ | hand-written upper levels: int1, int2, quantizer, dac, caldet, kazrc |
 | layout/ | the Magic script that draws int1, and the script of its picture |
 | rtl/ | calsar.sv |
+| flow/ | calsar's configuration, constraints and timing script for the stock OpenROAD flow |
 | model/ | the real-number model: loop, replica and top in SystemVerilog, and the cocotb bench that drives it (doc/model.rst) |
-| benches/ | ngspice decks, their post scripts, the jitter command bench, and the warm-up and crossing runs with their configuration (outside.toml) |
-| kazrc/ | loop and jitter analysis, SNDR, RC and invariant measurement, sinc2, bench stimulus |
+| benches/ | ngspice decks and their post scripts, the block decks of the model (blocks/), the command benches (model, model_warmup, agree, jitter, logic, flow) with calsar's testbenches, and the warm-up and crossing runs with their configuration (outside.toml) |
+| kazrc/ | loop and jitter analysis, SNDR, RC and invariant measurement, sinc2, bench stimulus, the model's runner and block parameters, the agreement, logic and flow report readers |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
 | signoff/ | the locked limits, the sign-off configurations and the pending list |
-| doc/ | design review table, design failures, plots |
+| doc/ | datasheet, model, block parameters, logic, loop, crossings, design review, design failures, plots and their script (plots.py) |
