@@ -168,19 +168,22 @@ says so and the part stands in ``signoff/pending``.
        4.10 mV up to the first differing code, every run from the same power-up code). The
        settling before the record fell from 64 to 24 cycles, the start-up bench's slow ramp
        steps at 20 ns, and the detector fault is aimed at the one-run row cal_hot_low_rc.
+       With the model, the agreement bench and the flow added, the agreement's transient is
+       kept to 505 cycles a corner (sinc2 of ratio 64, one output over 128 cycles).
      - CI CPU minutes in the README: 92 in the clean-clone CI run of a13afd4, inside the
-       150 aim.
+       150 aim; 219 in the run of a15b278, with the model, agreement and flow, over the 200 set for them (in signoff/pending).
    * - FC5
      - minor
      - The power bench subtracted the power that vrefn sinks.
-     - Each reference counts as |V·I|.
+     - Each reference counts as \|V·I\|.
      - power row.
    * - FC6
      - minor
      - rc_cal read bench copies of Rin and C1 with their own mismatch draw.
      - rc_cal reads the calibrated xint1's own input resistors and bank (found by their nets
        in the extraction) and xint2's own R2 and C2 bank, each resistor as its power over
-       its current squared.
+       its current squared. The extracted wiring between int1's summing nodes and outputs
+       (83 fF a side) counts in C1.
      - rc_cal, rc_cal_mismatch; ``tests/test_rcmeas.py`` for the readout.
    * - FC7
      - minor

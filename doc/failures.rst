@@ -15,7 +15,7 @@ an LSB. The loop is now synthesised at a gain of 2.05, which passes the box from
 Overload line drawn at the last level
 -------------------------------------
 
-The first box check counted |y| > 1 FS as overload, which is the last DAC level
+The first box check counted \|y\| > 1 FS as overload, which is the last DAC level
 and not the edge of the quantizer's range. The line is now 1 + 1/7 FS, the last
 level plus half an LSB.
 
@@ -212,7 +212,7 @@ First-cut loop overloads at α 1 under other tones and phases
 
 The box check held −3 dBFS at 1.9 MHz and 0.2 MHz at one phase each. Run at six in-band
 tones with three phases each, the first cut's loop (out-of-band gain 2.05, no resonator)
-drove |y| to 1.155 FS at α 1.00 and delay 0.60 Ts, past the 8/7 FS overload line, and also
+drove \|y\| to 1.155 FS at α 1.00 and delay 0.60 Ts, past the 8/7 FS overload line, and also
 from α 0.94 up. Most of these overloads sat in the first cycles after the integrators'
 release, and a loop calibrated hot and run cold (α up to 1.16) overloaded in steady state
 as well. The loop now has a resonator and is synthesised at an out-of-band gain of 1.75. The

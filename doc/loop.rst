@@ -44,7 +44,7 @@ faults.
   own error (up to 6.2% in the budget) widens that to about 0.85 to 1.16.
 - Rare overload. Held over six in-band tones (0.2, 0.8, 1.4, 1.875, 1.9 and 2.0 MHz) at
   three phases each for 65536 cycles, the first-cut loop overloads the quantizer
-  (|y| > 8/7 FS) at α 1.00 already, and from α 0.94 upwards at some delay.
+  (\|y\| > 8/7 FS) at α 1.00 already, and from α 0.94 upwards at some delay.
 
 Lowering the out-of-band gain alone holds the box only at 1.7, where the ideal SQNR is
 60.4 dB. The resonator buys about 3.8 dB at the same gain, so the loop is now synthesised

@@ -58,30 +58,33 @@ model converts the same three inputs at the code that the transistors found. The
 scale.
 
 The transient sets the bench's length. done rises after edge 71, 4 more cycles allow for a
-later done, and three inputs of 271 cycles follow, 889 cycles (11.1 µs) in all.
+later done, and three inputs of 143 cycles follow, 505 cycles (6.3 µs) in all.
 
 Results
 -------
 
-``signoff sim signoff/kazrc.toml agree --corner C --samples 0`` at each corner, int1
-extracted and every other block as its schematic. tt, ss_cold and ss_hot ran on 6bf7d2c and
-ff_hot on 8f71563, whose block readers give the same parameters from the same deck output.
-The model is the real-number model of ``kazrc/model.py`` at the code that the transistors
-found, which is also the code that the model's own calibration finds from these parameters
-at every corner.
+From the ``signoff run`` of ``.ci/run`` on a clean clone of a15b278, int1 extracted and every
+other block as its schematic. The model is the real-number model of ``kazrc/model.py`` at the
+code that the transistors found, which is also the code that the model's own calibration
+finds from these parameters at every corner.
 
 ======================== ======== ======== ======== ========
 Input                    tt       ss_cold  ss_hot   ff_hot
 ======================== ======== ======== ======== ========
-−0.5 FS, transistors     −0.49616 −0.49622 −0.49623 −0.49690
-−0.5 FS, model           −0.49602 −0.49646 −0.49662 −0.49665
-0, transistors           −0.00017 0.00030  0.00012  0.00000
-0, model                 0.00009  0.00002  0.00002  −0.00000
-+0.3 FS, transistors     0.29762  0.29834  0.29818  0.29843
-+0.3 FS, model           0.29780  0.29811  0.29815  0.29850
-error_pct_fs (at most 1) 0.026    0.028    0.038    0.024
+−0.5 FS, transistors     −0.49602 −0.49602 −0.49623 −0.49686
+−0.5 FS, model           −0.49595 −0.49630 −0.49665 −0.49672
+0, transistors           0.00007  0.00014  0.00007  0.00000
+0, model                 0.00000  −0.00007 0.00007  −0.00000
++0.3 FS, transistors     0.29750  0.29841  0.29827  0.29841
++0.3 FS, model           0.29778  0.29813  0.29820  0.29834
+error_pct_fs (at most 1) 0.028    0.028    0.042    0.014
 capacitor code           6        15       0        12
 ======================== ======== ======== ======== ========
+
+The first cut of the bench took the sinc2 at ratio 128 (255 taps, 889 cycles a corner). It read
+0.024 to 0.038% at the four corners (``signoff sim`` on 6bf7d2c and 8f71563) and cost 65 CPU
+minutes in the clean-clone CI run of d0cd526, which took the whole CI over its budget, so the
+window is now one sinc2 output over 128 cycles.
 
 Both sides read a DC gain of 0.992 to 0.995, above the 1/(1 + Rin/Rg) = 0.983 of the
 resonator alone. The reference pins sit 2 to 3 mV inside their sources, and each DAC unit
@@ -89,7 +92,7 @@ reads 0.9% to 1.2% above 7·Rin with its switch. The source's 50 Ω and op-amp 1
 take back part of it.
 
 The figure is sensitive to each of these. We ran the model again on the ss_cold record and
-parameters with one of them changed at a time (on 53e8a48):
+parameters with one of them changed at a time (on 53e8a48, with the first cut's 255-tap window):
 
 ====================================================== ============
 Model run on the ss_cold record                        error_pct_fs
@@ -118,7 +121,7 @@ vth (V)                          0.8945    0.8923    0.8989    0.8993
 Run time
 --------
 
-CPU time of each bench run (``/usr/bin/time`` of ``signoff sim``, three runs at a time on the
-8-core machine): tt 12.1 minutes, ss_cold 10.9, ss_hot 10.8 and ff_hot 10.8, 44.6 in all.
-The whole-IP transient takes 9.7 to 11.1 of them, the block decks 48 to 59 seconds and the
-model about 2 seconds. Three sinc2 windows of 255 codes set the transient's length.
+CPU time of each bench run in the clean-clone CI run of a15b278, as the bench prints it: the
+whole-IP transient 10.2 to 11.6 minutes and the block decks 71 to 97 seconds a corner, with
+four simulations at a time on the 8-core machine; the model takes a few seconds. Three sinc2
+windows of 127 codes set the transient's length.

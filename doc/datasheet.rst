@@ -1,0 +1,213 @@
+kazrc datasheet
+===============
+
+kazrc is a baseband ADC for an automotive FMCW radar receiver on SKY130. It is a
+second-order continuous-time delta-sigma modulator with an 8-level flash quantizer and a
+non-return-to-zero thermometer resistor DAC, clocked at 80 MHz for a 2 MHz band
+(oversampling ratio 20). It keeps 60 dB SNDR from −40 to 125 C because it measures its own
+RC time constant at every power-up and sets both integrators' capacitor banks to match.
+
+Block diagram
+-------------
+
+::
+
+                     +------------------- Rg (resonator) <----------------------+
+                     v                                                          |
+   vinp,vinn --Rin---+                      +--R2---+                           |
+                     +-[op-amp 1]-- v1 -----+       +-[op-amp 2]-- v2 ----------+--> flash quantizer
+   DAC ---R_u x7 ----+  C1 bank             DAC -Ru2 x7  C2 bank + Rz                  (7 StrongARM)
+     ^                                                                                 |
+     +----------------- 7 DAC units, retimed on the falling edge <---------------------+--> dout[6:0]
+
+   replica RC, C_rep bank --> detector --> calsar --> code[3:0] to the C1, C2 and C_rep banks
+
+The first integrator sums the input through Rin, the seven DAC units through R_u and the
+second integrator's output through Rg, which places the noise transfer function's zeros at
+1.17 MHz. The second integrator has a direct path through Rz in series with its bank and a
+second set of DAC resistors. The quantizer decides on the rising clock edge and the DAC
+units take its word on the falling edge, so the feedback pulse is delayed by about 0.52 of a
+cycle. Both op-amps are two-stage Miller amplifiers with continuous-time common-mode
+feedback, biased by a constant-gm reference.
+
+Ports
+-----
+
+==============  =========  =========================================  ==============================================
+Port            Direction  Level                                      Description
+==============  =========  =========================================  ==============================================
+vdd, vss        supply     1.71 to 1.89 V                             single supply
+vinp, vinn      in         CM 0.90 V, ±0.5 V differential full scale  driven through 50 Ω per side
+vrefp, vrefn    in         1.15 V and 0.65 V                          DAC levels and ladder ends, 5 pF each on chip
+clk             in         80 MHz, 50% duty                           rising edge samples, falling edge retimes
+rst_n           in         low active                                 calibration starts when it rises
+dout[6:0]       out        thermometer                                changes once a cycle, after the falling edge
+code[3:0]       out        binary                                     capacitor code, frozen once done rises
+done            out                                                   high once calibration has ended
+==============  =========  =========================================  ==============================================
+
+Operating conditions
+--------------------
+
+======================  ==========================================================
+Condition               Range
+======================  ==========================================================
+supply                  1.71 to 1.89 V
+temperature             −40 to 125 C
+process                 SKY130 tt, ss and ff, resistors and capacitors low to high
+clock                   80 MHz, 5 ps rms jitter (20 ps as a stretch)
+input                   −3 dBFS without quantizer overload, stable up to 0 dBFS
+source impedance        50 Ω per side
+======================  ==========================================================
+
+Performance
+-----------
+
+Every figure is from the ``signoff run`` of ``.ci/run`` on a clean clone of a15b278
+(2026-12-21), bench named in the last column. The sources are:
+
+- model: the real-number SystemVerilog model under Verilator, with the block parameters
+  that the block decks simulate at that corner and mismatch sample;
+- schematic: every block as its transistor netlist, with junction areas and estimated wire
+  loads, except int1, which runs as its extracted layout (capacitance only);
+- extracted: int1's extracted layout alone;
+- logic: calsar in Icarus, or through the stock OpenROAD flow.
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, low R and C), ss_hot (1.71 V,
+125 C, high R and C) and ff_hot (1.89 V, 125 C, low R and C). Rows with five samples give the
+worst of the fixed-seed mismatch samples at each corner.
+
+.. csv-table::
+   :header: Row, Limit, tt, ss_cold, ss_hot, ff_hot, Source, Bench
+   :widths: 40, 8, 7, 7, 7, 7, 9, 9
+
+   "sndr: −3 dBFS, 1.9 MHz, 5 ps, worst of 5 samples", ≥ 60 dB, 62.90, 63.48, 62.44, 64.11, model, model
+   sndr_stretch, ≥ 64 dB, 62.90, 63.48, 62.44, 64.11, model, model
+   sndr_jitter20_stretch: 20 ps, ≥ 60 dB, 62.57, 63.02, 63.04, 63.21, model, model
+   "conversion: SNDR on transistors, 1024 cycles", ≥ 60 dB, 62.65, 62.04, 61.69, 66.05, schematic, tran
+   dac_nrz: DAC violations, 0, 0, 0, 0, 0, schematic, tran
+   "agreement: model against transistors, 3 DC inputs", ≤ 1% FS, 0.028, 0.028, 0.042, 0.014, both, agree
+   rc_cal: RC error after calibration, ≤ 8%, 2.55, 3.64, 3.93, 4.05, schematic, cal
+   rc_cal_mismatch: worst of 10 samples, ≤ 8%, 3.50, , , , schematic, cal
+   cal_cycles, ≤ 128, 68, 68, 68, 68, schematic, cal
+   code_frozen: code changes after done, 0, 0, 0, 0, 0, schematic, cal
+   cal_monotonic, 1, 1, 1, 1, 1, schematic, codes
+   "noise at 125 C, .noise estimate, µVrms", ≤ 70, 54.3, 50.9, 56.7, 51.8, extracted, noise
+   "pm_int1, worse of codes 0 and 15", ≥ 55°, 71.1, 69.9, 74.3, 64.1, extracted, loop1
+   pm_cmfb1, ≥ 45°, 64.9, 63.7, 67.8, 54.4, extracted, loop1
+   pm_int2, ≥ 55°, 62.7, 60.7, 65.8, 56.9, schematic, loop2
+   pm_cmfb2, ≥ 45°, 68.2, 67.4, 71.7, 57.6, schematic, loop2
+   "startup: settling after the supply ramp, µs", ≤ 2, 0.0, 0.0, 0.0, 0.0, schematic, startup
+   "power, converting, mW", ≤ 8, 6.55, , , , schematic, power
+   "jitter_psi: ψ against the impulse sum, %", ≤ 0.1, 1.5e-14, , , , analysis, jitter
+   "jitter_prediction: worst over 50 to 200 ps, dB", ≤ 1.5, 0.91, , , , model, jitter
+   logic_bench: failures, 0, 0, , , , logic, logic
+   logic_reset: unknown outputs after reset, 0, 0, , , , logic, reset
+   flow_violations, 0, 0, , , , logic, flow
+   "flow_setup: worst slack, slow and fast, ns", ≥ 0, 1.270, , , , logic, flow
+   "flow_hold: worst slack, slow and fast, ns", ≥ 0, 0.170, , , , logic, flow
+
+The stretch rows gate nothing. "extracted" marks the rows whose block is int1, which is
+measured as its extracted layout inside the schematic of the rest; pm_int1 is judged on int1
+alone in ``signoff run signoff/int1.toml`` as well. Project rows
+(op-amp headroom, gain-bandwidth and swing, flash thresholds and bubbles, calibration at the
+hot low-passive crossing, repeat calibration, warm-up) are in the README's results.
+
+Output spectrum
+---------------
+
+.. image:: model_spectrum.png
+
+The model at nominal parameters converting −3 dBFS at 1.9006 MHz (bin 1557 of 65536 cycles,
+5 ps rms jitter, seed 4004) reads 63.74 dB, drawn by ``doc/plots.py spectrum`` on
+1a0e98e. The noise transfer function's zeros show as the notch at 1.17 MHz. The
+transistor record of the tran bench at tt (1024 cycles, so a coarser picture) is
+``doc/spectrum_tt.png``.
+
+SNDR against input level
+------------------------
+
+.. image:: model_level.png
+
+On the model at nominal parameters (``doc/plots.py level`` on 1a0e98e, 16384 cycles a point
+at bin 389, 5 ps, seed 4004), SNDR peaks at 66.6 dB at −1 dBFS. At 0 dBFS the quantizer
+overloads and SNDR falls to 61.5 dB. Below −50 dBFS the loop settles into patterns between
+two adjacent codes and no longer follows the input: at −60 dBFS SNDR is −0.7 dB. This is the
+dead zone of leaky integrators. With both op-amps' gain raised from the nominal 50 dB to
+100 dB, the same −60 dBFS record read 11.1 dB.
+
+SNR against clock jitter
+------------------------
+
+.. image:: model_jitter.png
+
+The model at nominal parameters (``doc/plots.py jitter`` on 1a0e98e, 16384 cycles a point,
+bin 389, seed 4004) against the prediction: the closed-form jitter noise of the loop (ψ from
+its state matrix) plus the model's own noise without jitter. Up to 20 ps the model's own
+quantization noise dominates. Over 50 to 200 ps, where the jitter_prediction row holds the
+model within 1.5 dB, the model lies up to 1.2 dB above the prediction, because its
+quantization error after (1 − z⁻¹)·NTF has 0.78 of the power that the white-noise closed form
+assumes.
+
+Calibration
+-----------
+
+After rst_n rises, calsar tests the four code bits MSB first. Each trial holds the replica
+at vss for 4 cycles, releases it on a clock edge, lets it charge towards vrefp through four
+Rin-type units for 12 cycles and reads the detector, which compares it with the ladder
+midpoint. A node above the midpoint means the RC is short, and the bit is kept. done rises
+68 cycles after the release, the code is frozen, and the integrators leave reset.
+
+.. image:: calibration.png
+
+RC of int1 at each code and the code found (circled) at each corner, from the cal bench of
+the same CI run (``doc/plots.py calibration``), as the passive product of int1's extracted
+input resistor and its bank with the extracted wiring across it:
+
+.. csv-table::
+   :header: Corner, int1's RC error at code 6, Code found, Code nearest int1's nominal RC, "rc_cal, worse of int1 and int2"
+
+   tt, 2.5%, 6, 5, 2.55%
+   ss_cold, 27.8%, 15, 14, 3.64%
+   ss_hot, 38.0%, 0, 0, 3.93%
+   ff_hot, 20.8%, 12, 11, 4.05%
+
+The wiring of int1's layout adds 83 fF between each summing node and its output, which the
+replica does not see, so int1's RC sits about 3.4% above the replica's at code 6. It is
+inside every corner's figure above.
+
+The code is held until the next reset. Calibrated at one end of the temperature range and
+converting at the other on the model, kazrc reads 62.09 dB (−40 to 125 C) and
+65.91 dB (125 to −40 C) at tt (bench model_warmup of the same run).
+
+Power and area
+--------------
+
+The IP draws 6.55 mW from the supply and the references at 1.8 V and 27 C while converting
+(power bench, schematic). The first integrator is drawn by ``layout/int1.tcl``: 136.9 × 339.1 µm
+(46,428 µm²), with its input and DAC resistors in a common-centroid array, its two capacitor
+banks paired about their centre, their switches and op-amp 1. calsar routes in the stock flow
+on a 50 × 50 µm die (60 cells). The other blocks are not drawn yet, so the IP's area is not
+known.
+
+.. image:: int1_layout.png
+
+Integration notes
+-----------------
+
+- The 5 pF on each reference takes the DAC's switching charge. The benches drive each
+  reference through 10 Ω from an ideal source; a reference with more output impedance has
+  not been simulated.
+- Hold rst_n low until the supply has settled. The bias and both op-amps settle within
+  2 µs of the supply ramp. Calibration starts when rst_n rises.
+- Discard the output codes until 24 cycles after done rises. The integrators leave reset
+  with done, and the conversion benches start their records 24 cycles later.
+- Capture dout[6:0] on the rising clock edge. It changes once a cycle, just after the
+  falling edge.
+- The code is not retrimmed while converting. To retrim after a large temperature change,
+  pulse rst_n low, which stops the conversion for about 100 cycles.
+- int1 and int2 bring out their op-amp outputs apart from the network side and their
+  common-mode sense node apart from the error pair's gate, so that loop benches can break
+  each loop outside the cell. The level above must join each pair, as ``spice/kazrc.spice``
+  does.
+- Inputs below about −50 dBFS fall into the dead zone described above.

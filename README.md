@@ -79,10 +79,13 @@ until then, so the detector's reference is not disturbed by the flash.
 
 ## Results
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of a13afd4 on 2026-12-21. int1 runs
+Figures from the `signoff run` of `.ci/run` on a clean clone of a15b278 on 2026-12-21. int1 runs
 as its extracted layout (capacitance only) wherever it appears, and every other block as its
 schematic (xschem netlists with junction areas and estimated wire loads); signoff's own table
-calls the models configuration's figures schematic ones. Each row is judged at the corners of
+calls the models configuration's figures schematic ones. The rows of the model bench, the
+jitter prediction and the model's warm-up are model figures, with block parameters simulated
+at the same corner and sample; agreement compares the model with the transistors; the logic
+and flow rows are calsar's. Each row is judged at the corners of
 the specification's limits: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, low R and C), ss_hot
 (1.71 V, 125 C, high R and C) and ff_hot (1.89 V, 125 C, low R and C). A transient carries no
 device noise.
@@ -90,18 +93,24 @@ device noise.
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | conversion_tt, conversion: SNDR, −3 dBFS, 1.9 MHz, 5 ps jitter | ≥ 60 dB | 62.65 | 62.04 | 61.69 | 66.05 | tran |
+| sndr: SNDR on the model, −3 dBFS, 1.9 MHz, 5 ps jitter, worst of 5 samples | ≥ 60 dB | 62.90 | 63.48 | 62.44 | 64.11 | model |
+| sndr_stretch (stretch row) | ≥ 64 dB | 62.90 | 63.48 | 62.44 | 64.11 | model |
+| sndr_jitter20_stretch: as sndr with 20 ps jitter (stretch row) | ≥ 60 dB | 62.57 | 63.02 | 63.04 | 63.21 | model |
+| agreement: model against transistors, sinc2 of 3 DC inputs, % of full scale | ≤ 1 | 0.028 | 0.028 | 0.042 | 0.014 | agree |
+| jitter_prediction: model against the prediction, worst of 50 to 200 ps | ≤ 1.5 dB | 0.91 |  |  |  | jitter (model) |
+| model_warmup_cold_to_hot, model_warmup_hot_to_cold: SNDR on the model (project rows) | ≥ 60 dB | 62.09, 65.91 |  |  |  | model_warmup |
 | dac_nrz: DAC violations | 0 | 0 | 0 | 0 | 0 | tran |
 | code changes after done, in the conversion (printed) |  | 0 | 0 | 0 | 0 | tran |
 | peak of v2 between samples (printed) |  | 548 mV | 546 mV | 514 mV | 528 mV | tran |
-| rc_cal: passive RC error after calibration, calibrated instances | ≤ 8% | 0.84% | 1.47% | 3.93% | 0.96% | cal |
-| RC error before calibration, at code 6 (printed) |  | 0.8% | 28.2% | 33.9% | 20.8% | cal |
-| code found / code the passive RC calls for |  | 6 / 6 | 15 / 15 | 0 / 1 | 12 / 12 | cal |
-| rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 1.91% |  |  |  | cal |
+| rc_cal: passive RC error after calibration, calibrated instances, int1 with its wiring | ≤ 8% | 2.55% | 3.64% | 3.93% | 4.05% | cal |
+| RC error before calibration, at code 6 (printed) |  | 2.5% | 27.8% | 38.0% | 20.8% | cal |
+| code found / code nearest int1's nominal RC |  | 6 / 5 | 15 / 14 | 0 / 0 | 12 / 11 | cal |
+| rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 3.50% |  |  |  | cal |
 | cal_cycles | ≤ 128 | 68 | 68 | 68 | 68 | cal |
 | code_frozen: code changes after done | 0 | 0 | 0 | 0 | 0 | cal |
 | cal_repeat: second calibration differs (project row) | 0 | 0 | 0 | 0 | 0 | cal |
 | cal_repeat_mismatch, 10 samples at tt (project row) | 0 | 0 |  |  |  | cal |
-| cal_hot_low_rc: rc_cal at ss, 1.71 V, 125 C, low R and C (project row) | ≤ 8% |  | 0.89% |  |  | cal |
+| cal_hot_low_rc: rc_cal at ss, 1.71 V, 125 C, low R and C (project row) | ≤ 8% |  | 2.44% |  |  | cal |
 | unknown levels at calsar's inputs (printed) |  | 0 | 0 | 0 | 0 | cal |
 | off replica plates' spread at a charge's start (printed) |  | 7 mV | 5 mV | 7 mV | 9 mV | cal |
 | cal_monotonic | 1 | 1 | 1 | 1 | 1 | codes |
@@ -118,6 +127,10 @@ device noise.
 | startup: settling after a 1 µs and a 100 µs ramp | ≤ 2 µs | 0.0 | 0.0 | 0.0 | 0.0 | startup |
 | power, converting | ≤ 8 mW | 6.55 mW |  |  |  | power |
 | jitter_psi: ψ eigen against impulse sum | ≤ 0.1% | 2e-14 % |  |  |  | jitter (analysis) |
+| logic_bench: failures of the self-checking bench | 0 | 0 |  |  |  | logic |
+| logic_reset: unknown outputs after reset | 0 | 0 |  |  |  | reset |
+| flow_violations: routing, antenna, DRC and electrical | 0 | 0 |  |  |  | flow |
+| flow_setup, flow_hold: worst slack at the slow and fast corners, 5% derate | ≥ 0 ns | 1.270, 0.170 ns |  |  |  | flow |
 
 The common-mode margins are Tian return ratios with the CM loop broken between cms and cmg,
 the one point it passes, which int1 and int2 bring out as ports for the level above to join.
@@ -148,8 +161,8 @@ settling (bin 389, 1.8994 MHz), once with 5 ps and once with 20 ps of rms jitter
 bench holds the nominal model against the closed form over 50 to 200 ps (32768 cycles, bin
 779). The agreement bench runs the whole IP on transistors once a corner, calibrating and then
 converting −0.5, 0 and +0.3 of full scale in turn, and the model on the same inputs at the
-transistors' code, and compares the sinc2 averages (ratio 128, 255 taps, after 16 cycles of
-settling). The planted fault `tests/faults/int1_dac_unit_shorted.patch` shorts one unit of a
+transistors' code, and compares the sinc2 outputs (ratio 64, one output over 128 cycles,
+after 16 cycles of settling). The planted fault `tests/faults/int1_dac_unit_shorted.patch` shorts one unit of a
 DAC column in int1's layout; the block decks see it and the model's SNDR falls under 60 dB.
 
 ### Calibration logic
@@ -175,7 +188,10 @@ extraction:
 
 ### Warm-up
 
-`make warmup` (outside CI, `benches/warmup.py`, at the tt process, schematic with int1
+On the model, the project rows model_warmup_cold_to_hot and model_warmup_hot_to_cold (bench
+model_warmup, in CI) calibrate with the block parameters at −40 C and convert with those at
+125 C, and the reverse, at tt: 62.09 dB at code 6 and 65.91 dB at code 5 in the CI run above.
+On transistors, `make warmup` (outside CI, `benches/warmup.py`, at the tt process, schematic with int1
 extracted, run on 2c99947) calibrates at −40 C and converts at 125 C with that code held, and
 the reverse. Both conversions meet 60 dB. The
 calsar search runs as in the product, and a bench-side wrapper (`benches/warmup_hold.sv`)
@@ -213,35 +229,49 @@ calibration code from 6 to 5.
 
 ### Run time
 
-The `.ci/run` of that clean clone took 27.0 minutes of wall time and 92 CPU minutes (user and system time of every process it started, from `/usr/bin/time -v`) on this 8-core machine, with signoff running four one-thread simulations at a time (`SIGNOFF_JOBS` in the Makefile). That is inside the 150 CPU minutes that keep a two-core machine inside CI's two hours. Minutes of each simulation, from its deck's and its log's file times; each runs on one thread, so with no more runs than cores that is about its CPU time:
+The `.ci/run` of that clean clone took 79.3 minutes of wall time and 219 CPU minutes (user
+and system time of every process it started, from `/usr/bin/time -v`) on this 8-core machine,
+with signoff running four one-thread simulations at a time (`SIGNOFF_JOBS` in the Makefile).
+That is over the 200 CPU minutes set for CI with the model, the agreement bench and the flow,
+and the miss stands in `signoff/pending`. Minutes of each run, from its deck's or command's file time to its log's; each runs on one
+thread, so with no more runs than cores that is about its CPU time:
 
 | Configuration | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|
-| kazrc | tran | 4 | 12.75 to 15.91 | 56.7 |
-| kazrc | cal | 15 | 1.05 to 1.81 | 18.7 |
-| kazrc | power | 1 | 5.54 to 5.54 | 5.5 |
-| kazrc | quant | 4 | 1.07 to 1.27 | 4.7 |
-| kazrc | planted faults (start-up at four corners, detector at one) | 5 | 0.18 to 1.77 | 2.5 |
-| kazrc | startup | 4 | 0.12 to 0.17 | 0.6 |
-| kazrc | codes | 4 | 0.06 to 0.10 | 0.4 |
+| kazrc | tran | 4 | 16.92 to 20.04 | 72.1 |
+| kazrc | agree | 4 | 11.66 to 13.02 | 48.8 |
+| kazrc | model | 20 | 1.10 to 1.45 | 25.6 |
+| kazrc | cal | 15 | 1.21 to 1.85 | 23.3 |
+| kazrc | power | 1 | 5.02 to 5.02 | 5.0 |
+| kazrc | quant | 4 | 0.87 to 1.00 | 3.7 |
+| kazrc | model_warmup | 1 | 2.74 to 2.74 | 2.7 |
+| kazrc | flow | 1 | 2.10 to 2.10 | 2.1 |
+| kazrc | startup | 4 | 0.15 to 0.17 | 0.6 |
+| kazrc | codes | 4 | 0.09 to 0.15 | 0.5 |
+| kazrc | jitter | 1 | 0.42 to 0.42 | 0.4 |
 | int1 | loop1 | 8 | 0.02 to 0.04 | 0.2 |
-| kazrc | loop1 | 8 | 0.01 to 0.02 | 0.2 |
-| kazrc | headroom | 4 | 0.03 to 0.04 | 0.1 |
+| kazrc | loop1 | 8 | 0.02 to 0.02 | 0.1 |
+| kazrc | headroom | 4 | 0.02 to 0.04 | 0.1 |
 | kazrc | loop2 | 8 | 0.01 to 0.01 | 0.1 |
-| kazrc | noise | 4 | 0.01 to 0.01 | 0.0 |
+| kazrc | noise | 4 | 0.01 to 0.01 | 0.1 |
+| kazrc | logic | 1 | 0.01 to 0.01 | 0.0 |
+| kazrc | reset | 1 | 0.00 to 0.00 | 0.0 |
+| kazrc | planted faults, all four (wall time of the check) | 25 | | 28.2 |
 
-No simulation ran for 30 minutes; the longest was the tran run at ss_cold, 15.9 minutes. pytest, the
-netlists, the layout and int1's DRC, LVS and extraction make up the rest.
+No simulation ran for 30 minutes; the longest was the tran run at ss_cold, 20.0 minutes. pytest, the netlists, the
+model's build, the layout and int1's DRC, LVS and extraction make up the rest. The planted
+faults run after the rows, one or two at a time; the model fault reruns all 20 runs of the
+model bench.
 
-The CI before this took 182 CPU minutes. Three changes brought it down, none of them a weaker
-check. The extraction turns every gate finger into its own transistor, and op-amp 1, drawn with
-5 µm fingers, simulated as 254 transistors against its schematic's 17; drawn with 20 µm fingers
-it extracts to 65, and a calibration run at tt fell from about 113 to 68 s (`signoff sim
-signoff/kazrc.toml cal --corner tt` on the old and the new layout, back to back, two runs at a
-time). The whole-IP
-benches step at 1 ns instead of 0.5 ns, held by `make tolerance` (above). The start-up bench
-steps its 100 µs ramp at 20 ns, and the detector fault runs the one calibration of
-cal_hot_low_rc instead of the four of rc_cal.
+The first clean-clone CI with the model, on d0cd526, took 212 CPU minutes (74.5 minutes of
+wall time). Its agreement bench took the sinc2 at ratio 128, 889 cycles a corner, and cost 65
+CPU minutes; at ratio 64, one output over 128 cycles, each corner's transient is 505 cycles
+and the four cost 48.8. The saving did not show in the total, because the same circuits ran
+slower in the second run: the tran bench took 72.1 minutes against 64.6 and the cal bench
+23.3 against 19.0. The model fault reruns all 20 runs of the model bench (about 25 minutes),
+and the block decks take about a minute of each model run, half of it the flash ramp.
+Before the model was added, the CI took 92 CPU minutes (a13afd4); how it came down from 182 is
+in `doc/design_review.rst` (FC4) and `doc/failures.rst`.
 
 ## First integrator layout
 
