@@ -146,7 +146,7 @@ rc_cal is the product of int1's extracted input resistor and its bank with the e
 across it (83 fF between each summing node and its output), which the replica does not see;
 at code 6 the wiring alone lengthens int1's RC by 3.4%.
 
-The only row left in `signoff/pending` is the op-amp tail's margin at one crossing (below).
+`signoff/pending` holds two project rows: the op-amp tail's margin at one crossing (below) and the CI's CPU minutes (Run time).
 
 ### Model
 
@@ -317,7 +317,7 @@ Verilator (5.046 here), xschem, Magic, netgen and KLayout, and the sky130A kit u
     make model    # the real-number model at nominal values converting -3 dBFS for 65536 cycles, in seconds: SNDR and build/model_spectrum.png
 
 `make check` is what `.ci/run` calls. Both install the Python packages of `requirements.txt`
-first (cocotb among them). `make main` takes about 14 CPU minutes and says so before it starts.
+first (cocotb among them). `make main` takes 13 to 20 CPU minutes and says so before it starts.
 Outside CI, `make warmup`, `make crossings` and `make tolerance` run the warm-up, crossing and
 simulator-setting comparisons above, `make logic-test` and `make flow` run calsar's benches and
 flow into `build/`, and `make layout` draws int1 into `build/layout/`. The flow needs
