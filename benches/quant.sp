@@ -44,22 +44,22 @@ xdac q0 q1 q2 q3 q4 q5 q6 clkd vrefp vrefn
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 vdd vss dac
 
 * DAC LOADS
-* each side sees R_u = 70k into op-amp 1 and Ru2 = 40k into op-amp 2, both at about 0.9 V
+* each side sees R_u = 70k into op-amp 1 and Ru2 = 71.2k into op-amp 2, both at about 0.9 V
 vload vl 0 0.9
-rlp0 dp0 vl 25.45k
-rlp1 dp1 vl 25.45k
-rlp2 dp2 vl 25.45k
-rlp3 dp3 vl 25.45k
-rlp4 dp4 vl 25.45k
-rlp5 dp5 vl 25.45k
-rlp6 dp6 vl 25.45k
-rln0 dn0 vl 25.45k
-rln1 dn1 vl 25.45k
-rln2 dn2 vl 25.45k
-rln3 dn3 vl 25.45k
-rln4 dn4 vl 25.45k
-rln5 dn5 vl 25.45k
-rln6 dn6 vl 25.45k
+rlp0 dp0 vl 35.3k
+rlp1 dp1 vl 35.3k
+rlp2 dp2 vl 35.3k
+rlp3 dp3 vl 35.3k
+rlp4 dp4 vl 35.3k
+rlp5 dp5 vl 35.3k
+rlp6 dp6 vl 35.3k
+rln0 dn0 vl 35.3k
+rln1 dn1 vl 35.3k
+rln2 dn2 vl 35.3k
+rln3 dn3 vl 35.3k
+rln4 dn4 vl 35.3k
+rln5 dn5 vl 35.3k
+rln6 dn6 vl 35.3k
 clp0 dp0 0 50f
 clp1 dp1 0 50f
 clp2 dp2 0 50f
@@ -233,13 +233,13 @@ let splitw = split + 10*(1 - dwin) + 10*(time lt 2*tper)
 meas tran dac_split_min min splitw
 
 * SWITCH RESISTANCE
-* from the drop across the on switch of unit 6 at the top of the triangle, 9.8 uA into 25.45k
+* from the drop across the on switch of unit 6 at the top of the triangle, 7.1 uA into 35.3k
 meas tran vtop find v(dp6) at=$&ttop
 meas tran vrp find v(vrefp) at=$&ttop
 meas tran vbot find v(dn6) at=$&ttop
 meas tran vrn find v(vrefn) at=$&ttop
-let ron_p = (vrp - vtop)/((vtop - 0.9)/25.45e3)
-let ron_n = (vbot - vrn)/((0.9 - vbot)/25.45e3)
+let ron_p = (vrp - vtop)/((vtop - 0.9)/35.3e3)
+let ron_n = (vbot - vrn)/((0.9 - vbot)/35.3e3)
 print ron_p ron_n
 
 * SUPPLY AND REFERENCES
