@@ -396,3 +396,21 @@ ngspice's exit status after a failed measure
 ngspice exits with 0 after a failed ``meas`` and after a ``print`` of a missing vector, so a
 block deck could return old or no numbers as a finished run. ``kazrc/spicerun.py`` fails the
 run on either.
+
+Agreement window over the CI budget
+-----------------------------------
+
+The first agreement bench decimated each DC input with sinc2 at ratio 128, whose 255 taps made
+each corner's transient 889 cycles. In the clean-clone CI run of d0cd526 the four runs cost 65
+CPU minutes and the whole CI 212, over the 200 set for it. The window is now one sinc2 output
+over 128 cycles (ratio 64, 127 taps, 505 cycles a corner, 48.8 CPU minutes in the run of
+a15b278). That run still took 219 CPU minutes, because the same circuits ran slower than in
+the first; the miss stands in ``signoff/pending``.
+
+Stale DAC loads in the flash bench
+----------------------------------
+
+When Ru2 went from 40 kΩ to 71.2 kΩ with the loop change, the flash bench kept its DAC loads
+at R_u in parallel with the old Ru2 (25.45 kΩ), and its switch-resistance readout used the
+same value. The block decks of the model load the DAC with 35.3 kΩ, which showed it. The
+flash bench now loads each DAC output with 35.3 kΩ.

@@ -68,7 +68,9 @@ and fanout violations. The flow's ``make lvs`` fails as installed and is not run
 Results
 -------
 
-From ``signoff sim signoff/kazrc.toml BENCH --corner tt --samples 0`` on each bench:
+From ``signoff sim signoff/kazrc.toml BENCH --corner tt --samples 0`` on each bench, on 2523f73.
+The clean-clone CI run of a15b278 read the same failures, unknown outputs, violations and
+worst slacks:
 
 .. list-table::
    :header-rows: 1

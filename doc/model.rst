@@ -109,7 +109,7 @@ Results
 All tones are -3 dBFS (0.3536 V differential amplitude) at the odd FFT bin nearest 1.9 MHz,
 analysed by ``kazrc/spectrum.py`` over the record after 1024 cycles of settling.
 
-Nominal values (``make model``, 65536 cycles, bin 1557, 1.9006 MHz, 5 ps):
+Nominal values (``make model`` on b6cba23, 65536 cycles, bin 1557, 1.9006 MHz, 5 ps):
 
 - the model reads 63.87 dB at code 6 (α 1.008 for both integrators);
 - with near-ideal op-amps (A0 = 1e6, GBW = 100 GHz, no jitter) it reads 64.39 dB;
@@ -126,7 +126,8 @@ resonator, 0.9950 from the 50 Ω source and 0.9967 from op-amp 1's finite gain
 (``model.dc_gain``). The model's sinc2 mean reads 0.29244 FS at 0.15 V against 0.29241
 expected, and −0.48713 FS at −0.25 V against −0.48734.
 
-Jitter bench (nominal values, 32768 cycles at bin 779, 1.9019 MHz, seed 3003):
+Jitter bench (nominal values, 32768 cycles at bin 779, 1.9019 MHz, seed 3003, on c267d8f;
+the clean-clone CI run of a15b278 read the same 0.91 dB):
 
 =========  ===========  ==========  =========
 Jitter     Model        Prediction  Deviation
