@@ -5,9 +5,10 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 PYTHON ?= python3
-# Four one-thread simulations at a time: with eight at once each whole-IP run took twice the
-# CPU time on the CI machine.
-SIGNOFF_JOBS ?= 4
+# One one-thread simulation a core, at most four: with eight at once each whole-IP run took
+# twice the CPU time on an 8-core machine, and with four on two cores the quantizer runs met
+# their time-out.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc 2>/dev/null || echo 1); [ $$cores -gt 4 ] && cores=4; echo $$cores)
 
 CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)

@@ -25,11 +25,15 @@ We measure each value the way the loop uses it, so that the model needs no corre
   the resets, so that Rz carries its summing node's current, and reads Rz and the C2 bank from
   the element values. C1 comes from the extracted capacitors of int1 by their nets, plus the
   wiring capacitance between each summing node and its output.
-- ``quant.sp`` drives the flash, the clock buffer and the DAC with a ramp of 8.3 mV a cycle
-  from −0.54 to +0.54 V, loaded as in the loop. Each threshold is halfway between the inputs
-  of its first high decision and its last low one, so it is known to within about 4 mV. At
-  ss_hot the outer two comparators answer high, low and high again on three edges of the
-  ramp, and the threshold is then the middle of that span. The loop delay is the mean time
+- ``quant.sp`` drives the flash, the clock buffer and the DAC with a ramp of 16.6 mV a cycle
+  from −0.54 to +0.54 V over 65 cycles, loaded as in the loop. Each threshold is halfway
+  between the inputs of its first high decision and its last low one, so the deck reads it to
+  within 8.3 mV (0.06 LSB). A comparator may answer both ways over up to 50 mV of the ramp
+  (three edges), and the threshold is then the middle of that span. The thresholds also
+  depend on the ramp's rate. At tt the 8.3 mV ramp that the deck used before read comparator 1
+  at −274.6 mV and this ramp at −292.1 mV, further apart than either step, so the decisions
+  carry some memory of the cycles before. In the loop the input moves by far more than either
+  ramp from one cycle to the next. The loop delay is the mean time
   from the comparators' clock edge to each unit's differential zero crossing, over a rise and
   a fall of all seven units.
 - ``replica.sp`` runs the 16 calibration trials that calsar would, one at each code, with

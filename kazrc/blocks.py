@@ -150,7 +150,7 @@ QUANT_NAMES = ["vin", "clkq"] + [f"u{k}" for k in range(UNITS)]
 DECISION_LEAD = 0.5e-9  # a decision is read off the DAC this long before the next sampling edge
 SETTLED = 30e-9  # the latches' power-up state has been clocked out by then
 RAMP_END = 0.1  # V; a fall of the input larger than this ends the ramp
-CHATTER_EDGES = 3  # 24 mV of ramp
+CHATTER = 0.05  # V of ramp, three edges
 INPUT_LEAD = 0.3e-9  # the input is read this long before each sampling edge, ahead of the kickback
 
 
@@ -176,7 +176,7 @@ def thresholds(time, wave, vdd):
     next edge. The ramp ends where the input first falls. A comparator may answer both ways for
     a few edges near its threshold (at ss_hot the outer two do), so its threshold is halfway
     between the inputs at its first high and its last low decision, which must lie within
-    CHATTER_EDGES of each other.
+    CHATTER of each other.
     """
     edges = sampling_edges(time, wave, vdd)
     if edges.size < 3:
@@ -192,7 +192,7 @@ def thresholds(time, wave, vdd):
             raise ValueError(f"comparator {unit} does not go from low to high over the ramp")
         first_high = np.argmax(decisions)
         last_low = decisions.size - 1 - np.argmax(~decisions[::-1])
-        if abs(last_low - first_high) > CHATTER_EDGES:
+        if abs(inputs[last_low] - inputs[first_high]) > CHATTER:
             raise ValueError(f"comparator {unit} answers both ways from edge {first_high} to {last_low} of the ramp")
         levels.append(float(0.5 * (inputs[first_high] + inputs[last_low])))
     if np.any(np.diff(levels) <= 0.0):

@@ -98,7 +98,7 @@ def test_unit_weights_with_the_states_swapped_raise():
 TRUE_THRESHOLDS = [-0.43, -0.27, -0.15, 0.004, 0.14, 0.29, 0.41]
 
 
-def quantizer_record(levels=TRUE_THRESHOLDS, delay=6.6e-9, cycles=138, ramp=(-0.54, 0.54), ramp_cycles=130):
+def quantizer_record(levels=TRUE_THRESHOLDS, delay=6.6e-9, cycles=73, ramp=(-0.54, 0.54), ramp_cycles=65):
     """A ramp into ideal comparators whose decisions reach the DAC `delay` after each sampling edge,
     then a drop of the input back to the bottom."""
     edges = EDGE + TS * np.arange(cycles)
@@ -125,7 +125,7 @@ def quantizer_record(levels=TRUE_THRESHOLDS, delay=6.6e-9, cycles=138, ramp=(-0.
 def test_thresholds_are_found_within_half_a_ramp_step():
     time, wave = quantizer_record()
     found = blocks.thresholds(time, wave, VDD)
-    step = 1.08 / 130
+    step = 1.08 / 65
     assert np.all(np.abs(np.array(found) - TRUE_THRESHOLDS) <= 0.5 * step + 1e-4)
 
 

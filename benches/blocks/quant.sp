@@ -18,9 +18,11 @@ xclk clk vdd clkq clkd clkl vdd 0 clkbuf
 cclkl clkl 0 50f
 
 * INPUT
-* -0.54 V differential up to +0.54 V over 130 cycles from 50 ns, 8.3 mV a cycle, which spans
-* every threshold with 110 mV of offset; then back down at once, so that every unit also falls
-vx x 0 pwl(0 -0.54 50n -0.54 1.675u 0.54 1.6835u 0.54 1.6845u -0.54)
+* -0.54 V differential up to +0.54 V over 65 cycles from 50 ns, 16.6 mV a cycle, which spans
+* every threshold with 110 mV of offset; then back down at once, so that every unit also falls.
+* A threshold is read to half a step, 8.3 mV or 0.06 LSB, which the loop shapes like the
+* quantizer's own error. Every model run pays for this deck, so the ramp is kept short.
+vx x 0 pwl(0 -0.54 50n -0.54 862.5n 0.54 871n 0.54 872n -0.54)
 binp inp0 0 v=0.9+v(x)/2
 binn inn0 0 v=0.9-v(x)/2
 rinp inp0 inp 50
@@ -76,7 +78,7 @@ set num_threads=1
 option klu
 save v(inp) v(inn) v(clkq) v(dp0) v(dn0) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(dp4) v(dn4)
 + v(dp5) v(dn5) v(dp6) v(dn6)
-tran 1n 1.725u
+tran 1n 912.5n
 let vin = v(inp) - v(inn)
 let u0 = v(dp0) - v(dn0)
 let u1 = v(dp1) - v(dn1)
