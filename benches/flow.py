@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""calsar through the stock OpenROAD flow on sky130hd: violations, and slack at the slow and fast corners."""
+"""calsar through the stock OpenROAD flow on sky130hd: violations, slack at the slow and fast corners, and the
+logic bench and reset test on the routed netlist."""
 
 import os
 import resource
@@ -11,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kazrc import flowreport  # noqa: E402
+from kazrc import flowreport, logic  # noqa: E402
 
 CORNERS = ("slow", "fast")
 STAGES = ("finish", "drc")
@@ -57,6 +58,13 @@ def main():
     print(f"violations = {routing + antenna + drc + electrical}")
     print(f"setup_slack_ns = {flowreport.worst(slack, 'setup'):.3f}")
     print(f"hold_slack_ns = {flowreport.worst(slack, 'hold'):.3f}")
+
+    # LOGIC ON GATES
+    # Benches share no results, so the logic bench and the reset test run here on this run's own netlist.
+    netlist = work / "results" / design / "6_final.v"
+    for kind in logic.BENCHES:
+        for line in logic.gate_report(kind, work / "gates" / kind, netlist):
+            print(line)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow CPU time: {(used.ru_utime + used.ru_stime) / 60:.2f} minutes")

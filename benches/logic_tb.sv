@@ -4,6 +4,7 @@
 module logic_tb;
 
   localparam real PERIOD        = 12.5;         // ns, 80 MHz
+  localparam int  HOLD_CYCLES   = 4;            // replica at vss before each trial
   localparam int  CHARGE_CYCLES = 12;
   localparam real VREFP         = 1.15;
   localparam real VTH           = 0.900;        // ladder midpoint
@@ -12,6 +13,8 @@ module logic_tb;
   localparam int  DONE_LIMIT    = 128;          // cycles from reset release
   localparam int  FROZEN_CYCLES = 96;
   localparam int  SEARCH_TRIALS = 4;
+  localparam int  TRIAL_CYCLES  = HOLD_CYCLES + CHARGE_CYCLES + 1;  // hold, charge, decision
+  localparam int  DONE_CYCLE    = SEARCH_TRIALS * TRIAL_CYCLES;     // rising edge that sets done
 
   // SPREAD SWEEP
   // A uniform grid well past both ends of the bank, plus each decision's boundary from both sides.
@@ -35,6 +38,8 @@ module logic_tb;
   int failures = 0;
   int cases = 0;
   int cycles_max = 0;
+  int run_case = 0;       // last case that reported run before done
+  bit in_sequence;        // the present search has matched the expected sequence so far
   bit covered [32];     // trial code and detector answer, 2 * code + det
   bit found [16];
   int reset_cycles [11] = '{1, 3, 4, 10, 16, 17, 25, 34, 50, 67, 68};  // rising edges after release
@@ -103,16 +108,60 @@ module logic_tb;
     rst_n = 1'b1;
   endtask
 
-  // Counts rising edges from release to done, and read edges on the way.
+  // CLOCK ENABLES
+  // run gates the flash and DAC clocks, so it must stay low until done, in every case and phase.
+  always @(clk) begin
+    #1;
+    if (run === 1'b1 && done !== 1'b1 && run_case != cases) begin
+      run_case = cases;
+      fail($sformatf("run high before done (done %b)", done));
+    end
+  end
+
+  // Outputs expected 1 ns after rising edge n from release, or after the falling edge that
+  // follows it. In each trial arm is taken by the edges HOLD_CYCLES to HOLD_CYCLES +
+  // CHARGE_CYCLES, and read by the last of them. done rises on DONE_CYCLE and run on the
+  // falling edge after it.
+  function automatic logic [3:0] expected_outputs(input int n, input bit falling);
+    int edge_taken, position;
+    logic expected_arm, expected_read;
+    edge_taken = falling ? n + 1 : n;
+    position = (edge_taken - 1) % TRIAL_CYCLES + 1;
+    expected_arm = edge_taken <= DONE_CYCLE && position >= HOLD_CYCLES
+                   && position <= HOLD_CYCLES + CHARGE_CYCLES;
+    expected_read = edge_taken <= DONE_CYCLE && position == HOLD_CYCLES + CHARGE_CYCLES;
+    return {n >= DONE_CYCLE, expected_arm, expected_read, falling && n >= DONE_CYCLE};
+  endfunction
+
+  // Reported once a search, at the first sample that differs.
+  task automatic check_sequence(input int n, input bit falling);
+    logic [3:0] expected;
+    expected = expected_outputs(n, falling);
+    if (in_sequence && (done !== expected[3] || arm !== expected[2] || read !== expected[1]
+                        || run !== expected[0])) begin
+      in_sequence = 1'b0;
+      fail($sformatf("%s %0d after release: done arm read run %b%b%b%b, expected %b",
+                     falling ? "falling edge after rising edge" : "rising edge", n, done, arm, read,
+                     run, expected));
+    end
+  endtask
+
+  // Counts rising edges from release to done, and read edges on the way, and checks the
+  // outputs after each edge up to the falling edge after done.
   task automatic await_done(output int cycles, output int reads);
     cycles = 0;
     reads = 0;
+    in_sequence = 1'b1;
     while (!done && cycles <= DONE_LIMIT) begin
       @(posedge clk);
       if (read)
         reads++;
       cycles++;
       #1;
+      check_sequence(cycles, 1'b0);
+      @(negedge clk);
+      #1;
+      check_sequence(cycles, 1'b1);
     end
   endtask
 

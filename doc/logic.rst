@@ -36,6 +36,46 @@ the expected code. At the end every trial code must have read the detector both 
 low, and every code must have been found. Each failed check counts once in ``failures``
 and is printed with its case.
 
+run gates the flash and DAC clocks, so it must stay low until done. The bench samples run
+1 ns after every clock edge in every case, including the part of a search cut short by a
+reset, and counts one failure in a case where run is high while done is low. From each
+release it also samples done, arm, read and run 1 ns after every edge up to the falling edge
+after done, against the sequence below, and counts one failure for a search that leaves it.
+Edges are the rising edges from the release, 17 to a trial. The replica is held at vss for
+4 cycles from the release or from the previous decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising edge in trial
+     - arm
+     - read
+     - Action
+   * - 1 to 3
+     - 0
+     - 0
+     - replica held at vss
+   * - 4
+     - 1
+     - 0
+     - replica released
+   * - 5 to 15
+     - 1
+     - 0
+     - charge
+   * - 16
+     - 1
+     - 1
+     - detector read
+   * - 17
+     - 0
+     - 0
+     - decision, and done after the fourth trial (edge 68)
+
+arm and read change on the falling edge before the rising edge that takes them. done rises
+on edge 68 and run on the falling edge after it. The bench's constants give this sequence,
+not calsar's parameters, so a change of RESET_CYCLES or CHARGE_CYCLES fails it.
+
 Reset test
 ----------
 
@@ -49,6 +89,69 @@ unknown state, and counts the output bits that are not 0 or 1 after reset:
 
 Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every bit is known, so
 both benches test bits one at a time.
+
+In RTL the cases with det unknown keep a known code only because ``if (!det)`` takes the
+else branch on x and keeps the bit under test. The routed netlist writes x into that bit
+(see below), so only done, arm, read and run are checked there in those cases.
+
+Unknown detector
+----------------
+
+The detector is the StrongARM latch ``strongarm_det``, clocked on the read edge, and calsar
+takes det on the next rising edge, one clock period later. det enters only the next-state
+logic of the bit under test. The state, the counters, done, arm, read and run do not depend
+on it, so in hardware an unknown detector changes the code and nothing else.
+
+- A metastable detector means the replica node was at the threshold on the read edge. The
+  latch almost always resolves within the 12.5 ns before det is taken. If it has not, the
+  bit's flip-flop can go metastable in turn, and it settles to 0 or 1. Either answer is
+  right for a node at the threshold: a kept bit gives the code on one side of that
+  decision's boundary and a cleared bit the code on the other, so the search ends on one of
+  the two codes next to the boundary.
+- An undriven det (an open, or a detector that is never clocked) floats at a level set by
+  leakage and coupling. The input buffer and the gates behind it can read that level
+  differently and draw crossover current, and each decision's flip-flop still settles to 0
+  or 1. The code is then arbitrary but valid, the search still ends on edge 68 and run
+  still rises after done, so the loop starts on a wrong code. calsar cannot see this.
+
+Gate level
+----------
+
+``benches/flow.py`` runs the logic bench and the reset test on its own routed netlist
+(``6_final.v``) with the kit's functional cell models (``primitives.v`` and
+``sky130_fd_sc_hd.v``, compiled with ``FUNCTIONAL`` and an empty ``UNIT_DELAY``) after the flow.
+Benches share no results, so this is the one place the routed netlist exists. The benches
+are the RTL ones, unchanged. ``python3 benches/logic.py logic NETLIST`` does the same on any
+netlist outside signoff.
+
+``gate_failures`` and ``gate_unknown_outputs`` count only what is expected to pass on gates.
+The listed misses below are run, counted in ``gate_listed_failures`` and
+``gate_listed_unknown_outputs``, and printed with their first report line and reason. They
+are never taken out of the benches. The list is ``GATE_MISSES`` in ``kazrc/logic.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Case
+     - Outputs
+     - Reason
+   * - reset
+     - 3, det unknown (x)
+     - code
+     - each decision writes det into the bit under test, so the cell models make that bit x
+   * - reset
+     - 4, det floating (z)
+     - code
+     - as case 3, with z turned into x by the input buffer's cell model
+   * - reset
+     - 5, det unknown, reset mid-search
+     - code
+     - as case 3
+
+In hardware these bits are 0 or 1, as described above. done, arm, read and run stay known
+in these cases on gates and are counted. A listed miss that stops failing is printed as
+such, and should then come off the list.
 
 Flow
 ----
@@ -112,8 +215,35 @@ The planted fault ``tests/faults/calsar_kept_bit_inverted.patch`` inverts the ke
 detector polarity. On a copy with it applied the logic bench counts 243 failures.
 ``tests/test_logic.py`` runs both benches on calsar and on a few other slips (a charge one
 cycle long, a search reset only on a clock edge, a search after done, run left out of
-reset, falling-edge outputs reset only on an edge, and det copied into the code), each of
-which its bench catches.
+reset, and falling-edge outputs reset only on an edge), each of which its bench catches.
+Writing det straight into the bit under test is no slip: that bit is always 1 before its
+decision, so for a known det it is the same logic, and it differs from calsar only in how
+RTL treats x.
+
+Four slips keep the code and the time of done, so only the run and sequence checks see
+them. They are kept as patches in ``tests/cases/``, and ``tests/test_logic.py`` applies each
+to a copy of calsar and requires the logic bench to fail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Failures
+   * - ``calsar_run_held_high.patch``
+     - run set on every falling edge after release
+     - 410
+   * - ``calsar_run_cycle_early.patch``
+     - run rises one falling edge before the one after done
+     - 410
+   * - ``calsar_arm_held_through_decision.patch``
+     - arm held high in the decision cycle
+     - 205
+   * - ``calsar_hold_cycle_short.patch``
+     - replica held at vss for 3 cycles, so arm rises a cycle early in every trial
+     - 205
+
+The run slips fail both checks in every case, the arm slips the sequence in every case.
 
 Run time
 --------

@@ -1,8 +1,14 @@
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
 from kazrc import logic
+
+CASES = Path(__file__).resolve().parent / "cases"
+SLIP_PATCHES = sorted(CASES.glob("calsar_*.patch"))
 
 FINISHED_LOGIC = """tau_trip_ns = 98.293
 nominal_code = 6
@@ -24,6 +30,14 @@ def mutant(tmp_path, old, new):
     path = tmp_path / "calsar.sv"
     path.write_text(source.replace(old, new))
     return path
+
+
+def patched(tmp_path, patch):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(logic.CALSAR, copy / "rtl" / "calsar.sv")
+    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True, capture_output=True)
+    return copy / "rtl" / "calsar.sv"
 
 
 # READING WHAT THE BENCHES PRINT
@@ -107,6 +121,28 @@ def test_logic_bench_fails_slips(tmp_path, old, new):
     assert len(reports) == figures["failures"]
 
 
+# Slips that leave the code and done's time alone, so only the sequence and run checks see them.
+def test_every_slip_patch_is_a_marked_test_bug():
+    assert [patch.name for patch in SLIP_PATCHES] == [
+        "calsar_arm_held_through_decision.patch",
+        "calsar_hold_cycle_short.patch",
+        "calsar_run_cycle_early.patch",
+        "calsar_run_held_high.patch",
+    ]
+    for patch in SLIP_PATCHES:
+        assert patch.read_text().startswith("Deliberate test bug: ")
+
+
+@pytest.mark.parametrize("patch", SLIP_PATCHES, ids=lambda patch: patch.stem)
+def test_logic_bench_fails_slip_patches(tmp_path, patch):
+    calsar = patched(tmp_path, patch)
+    assert calsar.read_text() != logic.CALSAR.read_text()
+    figures, reports = logic.run("logic", tmp_path / "run", calsar=calsar)
+    assert figures["failures"] >= figures["cases"]
+    assert len(reports) == figures["failures"]
+    assert all("run high before done" in line or "edge" in line for line in reports)
+
+
 def test_reset_test_passes_calsar(tmp_path):
     figures, reports = logic.run("reset", tmp_path)
     assert figures["unknown_outputs"] == 0 and reports == []
@@ -116,8 +152,6 @@ def test_reset_test_passes_calsar(tmp_path):
 @pytest.mark.parametrize("old, new", [
     ("      run  <= 1'b0;\n", ""),                                      # run left out of reset
     ("negedge clk or negedge rst_n", "negedge clk"),                    # falling-edge outputs reset only on an edge
-    ("if (!det)\n            trial[bit_index] <= 1'b0;",
-     "trial[bit_index] <= det;\n          if (1'b0) ;"),               # unknown det copied into the code
 ])
 def test_reset_test_fails_slips(tmp_path, old, new):
     figures, reports = logic.run("reset", tmp_path, calsar=mutant(tmp_path, old, new))
@@ -131,3 +165,59 @@ def test_bench_that_cannot_compile_raises(tmp_path):
         logic.run("logic", tmp_path, calsar=broken)
     with pytest.raises(RuntimeError):
         logic.run("reset", tmp_path, calsar=tmp_path / "missing.sv")
+
+
+# GATES
+UNKNOWN_LINES = [
+    "UNKNOWN case 3, after release, at 257.250 ns: code x100 done 0 arm 0 read 0 run 0",
+    "UNKNOWN case 3, after release, at 894.750 ns: code xxxx done 1 arm x read 0 run 0",
+    "UNKNOWN case 0, after release, at 20.000 ns: code 1000 done x arm 0 read 0 run z",
+]
+
+
+def test_listed_misses_take_only_their_outputs():
+    figures = {"checks": 1693, "unknown_outputs": 8}
+    counted, lines, misses = logic.split_misses("reset", figures, UNKNOWN_LINES)
+    assert counted == 3  # arm in case 3, done and run in case 0
+    assert lines == UNKNOWN_LINES[1:]
+    taken = {miss.case: (count, lines) for miss, count, lines in misses}
+    assert taken[3] == (5, UNKNOWN_LINES[:2])
+    assert taken[4] == (0, []) and taken[5] == (0, [])
+
+
+def test_unknown_lines_must_add_up_on_gates():
+    with pytest.raises(ValueError):
+        logic.split_misses("reset", {"checks": 1693, "unknown_outputs": 7}, UNKNOWN_LINES)
+    with pytest.raises(ValueError):
+        logic.split_misses("reset", {"checks": 1693, "unknown_outputs": 1}, ["UNKNOWN case 3: code x"])
+
+
+def test_logic_misses_take_whole_cases():
+    miss = logic.Miss("logic", 7, (), "a reason")
+    reports = ["FAIL case 7, spread 1.0: code 3, expected 4", "FAIL case 8, spread 1.1: code 3, expected 4",
+               "FAIL coverage: code 9 never found"]
+    counted, lines, misses = logic.split_misses("logic", {"failures": 3}, reports, misses=(miss,))
+    assert counted == 2 and lines == reports[1:]
+    assert misses == [(miss, 1, reports[:1])]
+    with pytest.raises(ValueError):
+        logic.split_misses("logic", {"failures": 2}, reports, misses=(miss,))
+
+
+# A netlist from plain Yosys stands in for the flow's, which only the flow bench has.
+def test_benches_on_gates_keep_only_listed_misses(tmp_path):
+    liberty = logic.cell_models()[0].parent.parent / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    netlist = tmp_path / "calsar_gates.v"
+    subprocess.run(["yosys", "-q", "-p",
+                    f"read_verilog -sv {logic.CALSAR}; synth -top calsar -flatten; "
+                    f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; opt_clean; "
+                    f"write_verilog -noattr {netlist}"], check=True, capture_output=True)
+    assert "sky130_fd_sc_hd__" in netlist.read_text()
+
+    text = "\n".join(logic.gate_report("logic", tmp_path / "logic", netlist))
+    assert "gate_failures = 0" in text and "gate_cases = 205" in text
+
+    lines = logic.gate_report("reset", tmp_path / "reset", netlist)
+    assert "gate_unknown_outputs = 0" in lines
+    missed = [line for line in lines if line.startswith("MISS ")]
+    assert len(missed) == len(logic.GATE_MISSES)
+    assert all("unknown bits" in line for line in missed)

@@ -9,3 +9,8 @@ extractor and ngspice's `show` command give: one side of an integrator with its 
 C0, one bank unit per bit (two for bit 1, one of them with its plates named in the other order),
 a shorted dummy and a wiring capacitor. Rin is 10 kΩ and the bank 1.7 pF plus 0.1, 0.2, 0.4 and
 0.8 pF, so the products at every code are known.
+
+`calsar_run_held_high.patch`, `calsar_run_cycle_early.patch`,
+`calsar_arm_held_through_decision.patch` and `calsar_hold_cycle_short.patch` are deliberate
+bugs in `rtl/calsar.sv` that keep the code and the time of done. `tests/test_logic.py`
+applies each with `git apply` to a copy of calsar and requires the logic bench to fail on it.
