@@ -4,8 +4,9 @@ Calibration logic
 calsar is the SAR state machine of the power-up RC calibration. In the transistor benches it
 runs under ngspice's d_cosim with Icarus. Its own verification is three command benches with
 no process corners: a self-checking bench around the real-number replica, a reset test, and
-the stock OpenROAD flow with its slow and fast corners. Each prints its figures for signoff,
-and ``make logic-test`` and ``make flow`` run them outside signoff, in ``build/``.
+the stock OpenROAD flow with its slow and fast corners, which also runs the first two on its
+routed netlist. Each prints its figures for signoff, and ``make logic-test`` and ``make flow``
+run them outside signoff, in ``build/``.
 
 Logic bench
 -----------
@@ -97,13 +98,14 @@ else branch on x and keeps the bit under test. The routed netlist writes x into 
 Unknown detector
 ----------------
 
-The detector is the StrongARM latch ``strongarm_det``, clocked on the read edge, and calsar
-takes det on the next rising edge, one clock period later. det enters only the next-state
+The detector is the StrongARM latch ``strongarm_det`` with a NOR SR latch that holds its
+answer. It is clocked on the read edge, and calsar takes det on the next rising edge, one
+clock period later. det enters only the next-state
 logic of the bit under test. The state, the counters, done, arm, read and run do not depend
 on it, so in hardware an unknown detector changes the code and nothing else.
 
 - A metastable detector means the replica node was at the threshold on the read edge. The
-  latch almost always resolves within the 12.5 ns before det is taken. If it has not, the
+  latches almost always resolve within the 12.5 ns before det is taken. If it has not, the
   bit's flip-flop can go metastable in turn, and it settles to 0 or 1. Either answer is
   right for a node at the threshold: a kept bit gives the code on one side of that
   decision's boundary and a cleared bit the code on the other, so the search ends on one of
@@ -120,8 +122,8 @@ Gate level
 ``benches/flow.py`` runs the logic bench and the reset test on its own routed netlist
 (``6_final.v``) with the kit's functional cell models (``primitives.v`` and
 ``sky130_fd_sc_hd.v``, compiled with ``FUNCTIONAL`` and an empty ``UNIT_DELAY``) after the flow.
-Benches share no results, so this is the one place the routed netlist exists. The benches
-are the RTL ones, unchanged. ``python3 benches/logic.py logic NETLIST`` does the same on any
+Benches share no results, so the flow bench runs them on the netlist it has just routed,
+and the flow runs once. The benches are the RTL ones, unchanged. ``python3 benches/logic.py logic NETLIST`` does the same on any
 netlist outside signoff.
 
 ``gate_failures`` and ``gate_unknown_outputs`` count only what is expected to pass on gates.
@@ -206,6 +208,22 @@ worst slacks:
      - flow.hold_slack_ns, slow / fast
      - ≥ 0
      - 0.412 / 0.170
+   * - logic_bench_gates
+     - flow.gate_failures, of 205 cases on the routed netlist
+     - 0
+     - 0
+   * - logic_reset_gates
+     - flow.gate_unknown_outputs, 1693 checks on the routed netlist
+     - 0
+     - 0
+   * -
+     - flow.gate_listed_unknown_outputs (printed), cases 3 / 4 / 5
+     -
+     - 3832 (1268 / 1268 / 1296)
+
+The two gate rows and the listed misses are from ``signoff sim signoff/kazrc.toml flow
+--corner tt`` on 19eb93d, which read the same flow figures as above. logic_bench_gates and
+logic_reset_gates are project rows.
 
 The block has 60 cells after synthesis on a 50 × 50 µm die. The worst setup path is rst_n's
 recovery at a falling-edge register, and the worst hold path a register's own feedback at
@@ -250,4 +268,5 @@ Run time
 
 The logic bench takes 0.4 CPU seconds, the reset test 0.3 and the flow 1.8 CPU minutes
 (``/usr/bin/time`` around ``signoff sim``), of which global and detailed routing are about
-one minute.
+one minute. The two benches on the routed netlist add about 1.3 CPU seconds to the flow
+bench.
