@@ -23,7 +23,8 @@ INT1_NETS = {"p": (("inp", "sump"), "sump", "outn"), "n": (("inn", "sumn"), "sum
 
 
 def instance_products(values, folder):
-    """Rin*C1 of xint1 (its extraction, wiring included) and R2*C2 of xint2 for each side, at every code."""
+    """Rin*C1 of xint1 (its extraction, with Magic's capacitance between each summing node and its
+    output) and R2*C2 of xint2 for each side, at every code."""
     cells = os.path.join(folder, "cells.spice")
     devices = rcmeas.read_subckt(cells, "int1")
     show = rcmeas.read_show(os.path.join(folder, "resistors.txt"))
@@ -31,7 +32,12 @@ def instance_products(values, folder):
     products = {}
     for side in SIDES:
         resistor_nets, summing, output = INT1_NETS[side]
-        # The summing node's wiring runs over the bank's output plate, so it adds to C1.
+        # Magic puts 83 fF between each summing node and its output, in parallel with C1.
+        # About 3.2 fF of it is wiring (C0's strap over the plate, the summing node's metal
+        # beside it); 79.8 fF is Magic counting the metal4-to-metal3 overlap inside C0's own
+        # MIM area beside the kit's MIM model, which already holds it
+        # (tests/test_mim_overcount.py, tool_mim_overcount in signoff/pending). rc_cal counts
+        # it all, as signed off.
         wiring = rcmeas.wiring_capacitance(cells, "int1", summing, output)
         products[f"rc1{side}"] = rcmeas.extracted_products(devices, show, "xint1", resistor_nets,
                                                            summing, output, wiring)

@@ -162,7 +162,7 @@ midpoint. A node above the midpoint means the RC is short, and the bit is kept. 
 
 RC of int1 at each code and the code found (circled) at each corner, from the cal bench of
 the same CI run (``doc/plots.py calibration``), as the passive product of int1's extracted
-input resistor and its bank with the extracted wiring across it:
+input resistor and its bank with the capacitance that the extraction puts across it:
 
 .. csv-table::
    :header: Corner, int1's RC error at code 6, Code found, Code nearest int1's nominal RC, "rc_cal, worse of int1 and int2"
@@ -172,9 +172,18 @@ input resistor and its bank with the extracted wiring across it:
    ss_hot, 38.0%, 0, 0, 3.93%
    ff_hot, 20.8%, 12, 11, 4.05%
 
-The wiring of int1's layout adds 83 fF between each summing node and its output, which the
-replica does not see, so int1's RC sits about 3.4% above the replica's at code 6. It is
-inside every corner's figure above.
+The extraction of int1's layout puts 83 fF between each summing node and its output. About 3.2 fF
+of it is wiring (C0's metal4 strap over the bottom plate, the summing node's metal beside
+it). The other 79.8 fF is not in the circuit: Magic's sky130A extraction counts the
+metal4-to-metal3 overlap inside C0's own MIM area beside the kit's MIM model, which already
+holds that capacitance (``tests/test_mim_overcount.py``; ``tool_mim_overcount`` in
+``signoff/pending``). Every figure above carries all 83 fF, so int1's RC reads about 3.4% above
+the replica's at code 6, where the wiring accounts for 0.13%. With the over-count taken out of
+the same runs (cal at each corner, ``--samples 0``, at the code found), int1's error at the
+code found is −0.71% at tt, +0.96% at ss_cold, −3.13% at ss_hot and +1.08% at ff_hot, and
+rc_cal reads 0.81%, 1.47%, 3.93% and 1.08% (int2 is then the worse at tt, ss_cold and ss_hot).
+The extraction also adds 5.9 fF inside each bank unit's MIM, between its switch side and the
+output, which rc_cal does not read but every extracted simulation carries.
 
 The code is held until the next reset. Calibrated at one end of the temperature range and
 converting at the other on the model, kazrc reads 62.09 dB (−40 to 125 C) and

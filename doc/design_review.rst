@@ -182,8 +182,9 @@ says so and the part stands in ``signoff/pending``.
      - rc_cal read bench copies of Rin and C1 with their own mismatch draw.
      - rc_cal reads the calibrated xint1's own input resistors and bank (found by their nets
        in the extraction) and xint2's own R2 and C2 bank, each resistor as its power over
-       its current squared. The extracted wiring between int1's summing nodes and outputs
-       (83 fF a side) counts in C1.
+       its current squared. The extracted capacitance between int1's summing nodes and
+       outputs (83 fF a side) counts in C1; about 3.2 fF of it is wiring and 79.8 fF is
+       Magic's over-count inside C0's MIM (``tool_mim_overcount`` in ``signoff/pending``).
      - rc_cal, rc_cal_mismatch; ``tests/test_rcmeas.py`` for the readout.
    * - FC7
      - minor

@@ -354,16 +354,21 @@ Precompiled headers in the build
 The Verilator build left 140 MB of precompiled headers in ``build/model``, which signoff would
 copy for every planted fault. They are deleted once the binary is linked.
 
-rc_cal without the layout's wiring across C1
---------------------------------------------
+rc_cal without the extracted capacitance across C1
+--------------------------------------------------
 
-rc_cal read int1's extraction by its devices: the input resistor and the bank's capacitors.
-The model's block decks also summed the extracted wiring between each summing node and its
-output, and found 83 fF there, because the summing node's metal4 runs over the bank's
-bottom plate, which is the output. That capacitance is in parallel with C1, so the integrator's
-RC is 3.4% longer at code 6 than the devices alone say, and the replica, drawn apart from
-int1, does not see it. rc_cal now adds it (at tt the error moved from 0.84% to 2.55%). The
-offset stays in the design: it uses 3.4% of the 8% budget at code 6.
+rc_cal read int1's extraction by its devices: the input resistor and the bank's capacitors. The
+model's block decks also summed the extracted capacitors between each summing node and its
+output, and found 83 fF there. That was taken for the summing node's metal4 running over the
+bank's bottom plate, and rc_cal now adds it (at tt the error moved from 0.84% to 2.55%). It is
+mostly not wiring. The summing node's metal4 runs beside the plate, not over it, and about 3.2 fF
+is real (C0's strap over the plate, the summing node's metal beside it). The other 79.8 fF
+is Magic's sky130A extraction counting the metal4-to-metal3 overlap inside C0's own MIM area
+beside the kit's MIM model, which already holds that capacitance
+(``tests/test_mim_overcount.py``; the same fault in IHP's deck is the IHP Open PDK's issue
+"Extraction(cmim): double capacitance count for top-plate capacitor"). The real wiring
+lengthens int1's RC by 0.13% at code 6, not 3.4%. The signed-off rc_cal still counts all 83 fF
+(``tool_mim_overcount`` in ``signoff/pending`` gives the figures without the over-count).
 
 Detector read on a glitch in the replica deck
 ---------------------------------------------

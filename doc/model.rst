@@ -159,7 +159,10 @@ ff_hot     12    0.961   0.994   63.57 dB       64.55 dB
 =========  ====  ======  ======  =============  ==============
 
 α is the passive Ts/(R·C) at the code against the loop's design value. α1 sits below α2
-because c1 from the extracted int1 carries about 83 fF more than c2. The five mismatch
+because c1, read from the extracted int1, carries the 83 fF that the extraction puts between
+each summing node and its output, of which about 3.2 fF is wiring and 79.8 fF Magic's
+over-count inside C0's MIM (``tool_mim_overcount`` in ``signoff/pending``): the model's α1 is
+2.3% (code 15) to 4.5% (code 0) lower than the drawn circuit's, 3.3% at code 6. The five mismatch
 samples of the rows at tt read 62.90 to 64.94 dB with 5 ps and 62.57 to 64.50 dB with 20 ps;
 the samples at the other three corners were not run here.
 

@@ -24,7 +24,10 @@ We measure each value the way the loop uses it, so that the model needs no corre
   outputs, at 1 kHz for A0 and at 50 MHz for GBW, as the headroom bench does. It then closes
   the resets, so that Rz carries its summing node's current, and reads Rz and the C2 bank from
   the element values. C1 comes from the extracted capacitors of int1 by their nets, plus the
-  wiring capacitance between each summing node and its output.
+  extracted capacitance between each summing node and its output: 83 fF, of which about
+  3.2 fF is wiring and 79.8 fF Magic's over-count inside C0's MIM (``tool_mim_overcount`` in
+  ``signoff/pending``), so C1 here is 2.3% (code 15) to 4.5% (code 0) above the drawn
+  circuit's.
 - ``quant.sp`` drives the flash, the clock buffer and the DAC with a ramp of 8.3 mV a cycle
   from −0.54 to +0.54 V, loaded as in the loop. Each threshold is halfway between the inputs
   of its first high decision and its last low one, so it is known to within about 4 mV. At

@@ -109,8 +109,9 @@ def int2_elements(values):
 
 
 def int1_bank(netlist, show):
-    """C1 at every code from the extracted int1: its capacitors by net, plus the wiring between
-    each summing node and its output."""
+    """C1 at every code from the extracted int1: its capacitors by net, plus Magic's capacitance
+    between each summing node and its output (83 fF: about 3.2 fF of wiring and 79.8 fF of Magic's
+    over-count inside C0's MIM, tool_mim_overcount in signoff/pending)."""
     devices = rcmeas.read_subckt(netlist, "int1")
     banks = []
     for side in SIDES:

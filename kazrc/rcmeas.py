@@ -342,8 +342,9 @@ def extracted_products(devices, show, instance, resistor_nets, summing, output, 
     """R*C of one side of an extracted integrator at each of the 16 codes.
 
     resistor_nets: the two nets of its input resistor; summing and output: the nets of
-    its bank; wiring: extracted wiring capacitance between those two nets, in parallel
-    with the bank.
+    its bank; wiring: extracted capacitance between those two nets, in parallel with the
+    bank. From Magic's sky130A extraction it includes Magic's over-count inside each MIM whose
+    plates are those nets (tests/test_mim_overcount.py), not only wiring.
     """
     resistors = [dev for dev, nodes, model in devices
                  if "res_" in model and set(nodes[:2]) == set(resistor_nets)]
@@ -354,7 +355,10 @@ def extracted_products(devices, show, instance, resistor_nets, summing, output, 
 
 
 def wiring_capacitance(path, name, net_a, net_b):
-    """Sum of the extracted wiring capacitors of a subcircuit that join two nets."""
+    """Sum of the extracted capacitors (C elements, not devices) of a subcircuit that join two nets.
+
+    Between a MIM's plates Magic's sky130A extraction adds the metal4-to-metal3 overlap inside the
+    MIM's own area to any real wiring there (tests/test_mim_overcount.py)."""
     total, inside, found = 0.0, False, False
     for line in Path(path).read_text().splitlines():
         words = line.split()

@@ -198,6 +198,10 @@ proc urect {layer u1 y1 u2 y2} {
 proc uvia3 {u y} { via3 [x $u] [expr {$::ym0 + $y}] }
 proc uvia2 {u y} { via2 [x $u] [expr {$::ym0 + $y}] }
 proc uvia1 {u y} { via1 [x $u] [expr {$::ym0 + $y}] }
+# A MIM: capm on the plate, its contact, and metal4 over the whole top plate. Magic's sky130A
+# extraction counts that metal4's overlap on the metal3 plate as capacitance between the plates,
+# beside the MIM device whose model already holds it: 79.8 fF on C0 and 5.9 fF on a unit, which
+# is no wiring (tests/test_mim_overcount.py, tool_mim_overcount in signoff/pending).
 proc mim {u y w h} {
     urect mimcap $u $y [expr {$u + $w}] [expr {$y + $h}]
     urect mimcapcontact [expr {$u + 0.2}] [expr {$y + 0.2}] [expr {$u + $w - 0.2}] [expr {$y + $h - 0.2}]

@@ -9,3 +9,8 @@ extractor and ngspice's `show` command give: one side of an integrator with its 
 C0, one bank unit per bit (two for bit 1, one of them with its plates named in the other order),
 a shorted dummy and a wiring capacitor. Rin is 10 kΩ and the bank 1.7 pF plus 0.1, 0.2, 0.4 and
 0.8 pF, so the products at every code are known.
+
+`mim_overcount.tcl` is a Magic script written for `tests/test_mim_overcount.py`: it draws a
+lone MIM as `layout/int1.tcl` draws C0 (29.55 µm) and one as it draws an outer bank unit
+(7.3 µm), each with its metal4 strap and again without it, and writes each cell to a GDS for
+the test to extract.
