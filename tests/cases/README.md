@@ -14,3 +14,8 @@ a shorted dummy and a wiring capacitor. Rin is 10 kΩ and the bank 1.7 pF plus 0
 `calsar_arm_held_through_decision.patch` and `calsar_hold_cycle_short.patch` are deliberate
 bugs in `rtl/calsar.sv` that keep the code and the time of done. `tests/test_logic.py`
 applies each with `git apply` to a copy of calsar and requires the logic bench to fail on it.
+
+`mim_overcount.tcl` is a Magic script written for `tests/test_mim_overcount.py`: it draws a
+lone MIM as `layout/int1.tcl` draws C0 (29.55 µm) and one as it draws an outer bank unit
+(7.3 µm), each with its metal4 strap and again without it, and writes each cell to a GDS for
+the test to extract.
