@@ -24,13 +24,21 @@ INT1_NETS = {"p": (("inp", "sump"), "sump", "outn"), "n": (("inn", "sumn"), "sum
 
 def instance_products(values, folder):
     """Rin*C1 of xint1 (its extraction, with Magic's capacitance between each summing node and its
-    output) and R2*C2 of xint2 for each side, at every code."""
+    output, or its schematic) and R2*C2 of xint2 for each side, at every code."""
     cells = os.path.join(folder, "cells.spice")
     devices = rcmeas.read_subckt(cells, "int1")
     show = rcmeas.read_show(os.path.join(folder, "resistors.txt"))
     show.update(rcmeas.read_show(os.path.join(folder, "capacitors.txt")))
+    schematic = any(name == "xrinp_1" for name, _, _ in devices)
     products = {}
     for side in SIDES:
+        r2 = rcmeas.resistance(values, [f"xint2.xrin{side}_{unit}" for unit in (1, 2, 3)])
+        c2 = rcmeas.bank_capacitance(values, f"xint2.xc0{side}", f"xint2.xb{side}")
+        products[f"rc2{side}"] = r2 * c2
+        if schematic:
+            products[f"rc1{side}"] = rcmeas.schematic_products(show, "xint1", [f"xrin{side}_1"],
+                                                               f"xc0{side}", f"xb{side}")
+            continue
         resistor_nets, summing, output = INT1_NETS[side]
         # Magic puts 83 fF between each summing node and its output, in parallel with C1.
         # About 3.2 fF of it is wiring (C0's strap over the plate, the summing node's metal
@@ -41,9 +49,6 @@ def instance_products(values, folder):
         wiring = rcmeas.wiring_capacitance(cells, "int1", summing, output)
         products[f"rc1{side}"] = rcmeas.extracted_products(devices, show, "xint1", resistor_nets,
                                                            summing, output, wiring)
-        r2 = rcmeas.resistance(values, [f"xint2.xrin{side}_{unit}" for unit in (1, 2, 3)])
-        c2 = rcmeas.bank_capacitance(values, f"xint2.xc0{side}", f"xint2.xb{side}")
-        products[f"rc2{side}"] = r2 * c2
     return products
 
 

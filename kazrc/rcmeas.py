@@ -354,6 +354,18 @@ def extracted_products(devices, show, instance, resistor_nets, summing, output, 
     return resistance * (extracted_bank(devices, show, instance, summing, output) + wiring)
 
 
+def schematic_products(show, instance, resistors, fixed, bank):
+    """R*C of one side of an integrator run as its schematic, at each of the 16 codes, from the
+    `show` tables: `resistors` in series, C0 `fixed` and the capbank `bank` (instance names
+    below `instance`)."""
+    resistance = sum(_sum_resistance(show, f"r.{instance}.{name}") for name in resistors)
+    base = _capacitance(show, f"c.{instance}.{fixed}")
+    groups = [sum(_capacitance(show, f"c.{instance}.{bank}.xc{unit}") for unit in units)
+              for units in BANK_GROUPS]
+    codes = np.arange(16)
+    return resistance * (base + sum(((codes >> bit) & 1) * group for bit, group in enumerate(groups)))
+
+
 def wiring_capacitance(path, name, net_a, net_b):
     """Sum of the extracted capacitors (C elements, not devices) of a subcircuit that join two nets.
 

@@ -8,8 +8,8 @@ the IHP Open PDK's issue "Extraction(cmim): double capacitance count for top-pla
 signoff/pending carries it as tool_mim_overcount.
 
 This test draws one MIM as layout/int1.tcl draws C0 and one as it draws a bank unit, each with
-its metal4 strap and again without it (tests/cases/mim_overcount.tcl), extracts each with the
-Magic commands of signoff's capacitance-only extraction of int1, and prints the capacitance
+its metal4 strap and again without it (tests/cases/mim_overcount.tcl), extracts each with
+Magic's capacitance-only extraction, and prints the capacitance
 between the plates beside the MIM device. Without the strap all of it lies inside the MIM's
 own area: that is the over-count. It asserts the kit's known fault, so that a Magic or kit
 that fixes it fails here.
@@ -31,7 +31,7 @@ MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 SIZES = {"c0": 29.55, "unit": 7.3}
 
-# signoff's capacitance-only extraction of a drawn block (its pex netlist)
+# capacitance-only extraction, flat, with every coupling capacitor kept
 EXTRACT = """crashbackups stop
 drc off
 gds read {gds}

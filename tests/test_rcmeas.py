@@ -244,3 +244,32 @@ def test_garbled_wiring_capacitor_raises(tmp_path):
     path.write_text(".subckt int1 a b\nCw0 a b 1e-15x\n.ends int1\n")
     with pytest.raises(ValueError):
         rcmeas.wiring_capacitance(path, "int1", "a", "b")
+
+
+# INTEGRATOR RUN AS ITS SCHEMATIC
+
+def schematic_show(unit_pf=0.1, c0_pf=1.7, ohms=10e3, skip=None):
+    current = 20e-6
+    show = {}
+    for piece, share in (("rhead", 0.01), ("rbody", 0.99)):
+        show[f"r.xint1.xrinp_1.{piece}"] = {"i": current, "p": share * ohms * current**2}
+    show["c.xint1.xc0p.c1"] = {"capacitance": c0_pf * 1e-12}
+    for unit in range(1, 16):
+        if unit != skip:
+            show[f"c.xint1.xbp.xc{unit}.c1"] = {"capacitance": unit_pf * 1e-12}
+    return show
+
+
+def test_schematic_side_gives_rc_at_every_code():
+    products = rcmeas.schematic_products(schematic_show(), "xint1", ["xrinp_1"], "xc0p", "xbp")
+    codes = np.arange(16)
+    assert products == pytest.approx(10e3 * (1.7e-12 + 0.1e-12 * codes), rel=1e-9)
+    doubled = rcmeas.schematic_products(schematic_show(unit_pf=0.2), "xint1", ["xrinp_1"], "xc0p", "xbp")
+    assert doubled[15] - doubled[0] == pytest.approx(2 * (products[15] - products[0]), rel=1e-9)
+
+
+def test_schematic_side_missing_parts_raise():
+    with pytest.raises(ValueError):
+        rcmeas.schematic_products(schematic_show(skip=9), "xint1", ["xrinp_1"], "xc0p", "xbp")
+    with pytest.raises(ValueError):
+        rcmeas.schematic_products(schematic_show(), "xint1", ["xrinn_1"], "xc0p", "xbp")
