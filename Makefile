@@ -8,6 +8,10 @@ PYTHON ?= python3
 # Four one-thread simulations at a time: with eight at once each whole-IP run took twice the
 # CPU time on the CI machine.
 SIGNOFF_JOBS ?= 4
+# What every simulation of the IP needs: the netlists, the compiled logic, the stimulus, the
+# model, and the drawn int1 that the configurations simulate int1 from. main, signoff, warmup
+# and crossings all take this one list, so each runs on a fresh clone.
+SIM_PREREQS := all layout
 
 CELLS := $(notdir $(wildcard cells/*))
 SIM_NETLISTS := $(foreach c,$(CELLS),build/sim/$(c).spice)
@@ -93,10 +97,10 @@ tolerance: all
 # OUTSIDE CI
 # Warm-up: calibrate at -40 C and convert at 125 C with that code, and the reverse, at tt.
 # Crossings: each block's shortest bench at the corners where the ranges cross.
-warmup: all layout
+warmup: $(SIM_PREREQS)
 	$(PYTHON) benches/warmup.py
 
-crossings: all layout
+crossings: $(SIM_PREREQS)
 	$(PYTHON) benches/crossings.py
 
 # SET-UP, TESTS AND SIGN-OFF
@@ -107,7 +111,7 @@ setup:
 test: setup all
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
-signoff: all layout
+signoff: $(SIM_PREREQS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
@@ -116,7 +120,7 @@ signoff: all layout
 check: test signoff
 
 # The whole IP converting -3 dBFS at 1.9 MHz at tt on transistors: SNDR and spectrum.
-main: setup all
+main: setup $(SIM_PREREQS)
 	@echo "make main: the whole IP on transistors at tt, calibration then 1024 cycles of a -3 dBFS, 1.9 MHz sine"
 	@echo "make main: about 15 minutes of one core (13 to 20 for the tran runs in CI), started $$(date +%H:%M)"
 	@echo "make main: the run's folder is build/main/spec/tran/tt, and signoff prints the figures when it ends"
