@@ -101,12 +101,18 @@ set nmos = ( xmt xme0 xm6p xm6n xmlp xmln )
 set pmos = ( xm3p xm3n )
 let worst = 10
 set worst_device = none
-foreach amp x3 x2.xop
+* op-amp 1 is the copy x3, op-amp 2 the one inside x2; each margin is printed as margin_opN_DEVICE_v
+foreach op 1 2
+  if $op = 1
+    set amp = x3
+  else
+    set amp = x2.xop
+  end
   foreach dev $nmos
     let vds = @m.{$amp}.{$dev}.msky130_fd_pr__nfet_01v8[vds]
     let vdsat = @m.{$amp}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
     let margin = abs(vds) - abs(vdsat)
-    echo "{$amp}.{$dev} vds $&vds vdsat $&vdsat margin $&margin"
+    echo "margin_op{$op}_{$dev}_v = $&margin"
     if margin < worst
       let worst = margin
       set worst_device = "{$amp}.{$dev}"
@@ -116,7 +122,7 @@ foreach amp x3 x2.xop
     let vds = @m.{$amp}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
     let vdsat = @m.{$amp}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
     let margin = abs(vds) - abs(vdsat)
-    echo "{$amp}.{$dev} vds $&vds vdsat $&vdsat margin $&margin"
+    echo "margin_op{$op}_{$dev}_v = $&margin"
     if margin < worst
       let worst = margin
       set worst_device = "{$amp}.{$dev}"

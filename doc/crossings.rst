@@ -51,8 +51,24 @@ Misses
 ------
 
 - **Op-amp tail at ss_hot_rc_low.** The constant-gm bias gives 81 µA with low resistors at
-  125 C, against 56 µA at tt, so the tail's Vdsat grows and its margin falls to 0.071 V
-  against the 0.1 V rule. It is listed in ``signoff/pending`` (``crossing_tail_headroom``).
+  125 C, against 56 µA at tt, so the tails' Vdsat grows. The headroom bench, which prints
+  every current source's margin, reads 0.071 V on the tail MT and 0.097 V on the error
+  amplifier's tail ME0 of both op-amps, against the 0.1 V rule. It is listed in
+  ``signoff/pending`` (``crossing_tail_headroom``).
+
+  Two more attempts lowered the whole NMOS mirror's overdrive, on the schematic (headroom,
+  loop1 and loop2 at this crossing and at ff_hot, ``signoff sim --schematic`` on 0e903e1
+  with the op-amp cell changed in a copy):
+
+  - Every mirror device twice as wide at the same length (MB0 40/1, MT 240/1, ME0 80/1,
+    M6 400/1, the bleeds 4/0.25), so every current stays. MT reads 0.121 V and ME0
+    0.148 V here, but pm_int2 at ff_hot, code 15, falls from 56.9° to 54.8° against 55°,
+    because M6's drain doubles the load on op-amp 2's outputs.
+  - The same with M6 kept at 200 µm and shortened to 0.5 µm. M6 no longer matches MB0's
+    length, and pm_int2 falls to 53.1° here and at ff_hot, the loaded gain to 42.0 dB and
+    the ff_hot margin to 0.094 V.
+
+  Neither was kept, because each moves the miss onto pm_int2.
 - **First calibration at ss_hot_rc_low (mended).** In the first run of this table, before the
   bleed change below, the cal bench found code 15 where 12 was expected (RC error 9.97%). The
   bench starts from ngspice's operating point with the integrators in reset. At this corner

@@ -69,8 +69,8 @@ says so and the part stands in ``signoff/pending``.
      - calsar arms the release on a falling edge and a latch opens the switch on the
        rising edge; the decision is taken one edge after the read; the threshold is
        half a code step above nominal.
-     - rc_cal at every corner with ``code_expected`` printed beside ``code_found``.
-       The self-checking logic bench is not built yet (``logic_bench`` in pending).
+     - rc_cal at every corner with ``code_expected`` printed beside ``code_found``;
+       logic_bench, which checks each trial's arm and read cycles (see TR6).
    * - DR7
      - major
      - An AC run of an integrator reads RC·(1 + 2·f_u/GBW); int2 has no unity-gain
@@ -84,8 +84,7 @@ says so and the part stands in ``signoff/pending``.
        the signal power as A².
      - Prediction = closed-form jitter noise with A²/2 plus the model's jitter-free noise
        of the same input and seed.
-     - ``tests/test_jitter.py`` for the closed form. jitter_prediction needs the model,
-       which is not built yet (``model`` in pending).
+     - ``tests/test_jitter.py`` for the closed form; jitter_prediction on the model.
    * - DR9
      - major
      - v2 reaches about 0.66 V differential between samples at −3 dBFS.
@@ -101,8 +100,7 @@ says so and the part stands in ``signoff/pending``.
      - minor
      - The DAC must enter op-amp 2 with the sign that subtracts it.
      - Stated in int2; checked by a transient of each integrator's sense.
-     - conversion rows. The DC agreement bench is not built yet (``agree_bench`` in
-       pending).
+     - conversion rows; agreement, on three DC inputs.
    * - DR12
      - minor
      - The RC spread reaches 1.36 of nominal with the resistor's second-order term.
@@ -117,7 +115,7 @@ says so and the part stands in ``signoff/pending``.
        of 1.75; its box covers α 0.80 to 1.16 in every mode at delays 0.47 to 0.65 Ts, and
        1.20 with both integrators together (see FC3 and LC1).
      - ``tests/test_loop.py`` box; ``make warmup`` on transistors both ways, recorded in
-       the README. The model's warm-up rows come with the model (``model`` in pending).
+       the README; model_warmup_cold_to_hot and model_warmup_hot_to_cold on the model.
    * - R2
      - major
      - A start-up bench that times settling to the signals' own final values passes a
@@ -233,4 +231,4 @@ says so and the part stands in ``signoff/pending``.
        low; and 0 dBFS overdrive drives v2 past op-amp 2's swing.
      - The model and the agreement bench must carry Rg. Recovery with clipped op-amps is
        left to the transistor runs.
-     - agreement (``agree_bench`` in pending).
+     - agreement, whose model carries Rg.
