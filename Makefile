@@ -105,7 +105,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(HOME)/.xschem
 
-test: setup all
+test: setup all layout
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 signoff: all layout

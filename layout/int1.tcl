@@ -43,7 +43,8 @@ load int1
 # INPUT AND DAC RESISTOR ARRAY
 # Each column is one R_u of 7 units in series, and the p and n units of a DAC element sit in
 # columns mirrored about the centre, so every element and both input resistors share one
-# centroid. Rin sits in the middle row of the two centre columns, between dummies.
+# centroid. Rin sits in the middle row of the two centre columns, between dummies. No metal
+# crosses a matched body: the upper dummies reach vss on a metal3 line over the top pads.
 set rpx 1.89
 set rpy 46.88
 set rx0 2.705
@@ -61,6 +62,7 @@ set ysump [expr {$rtop + 2.0}]
 set ysumn [expr {$rtop + 4.0}]
 set yvss [expr {$rbot - 3.0}]
 set yport [expr {$rbot - 6.0}]
+set ytie [expr {$rtop - 1.1}]
 
 for {set c 0} {$c < 18} {incr c} {
     set x [expr {$rx0 + $c * $rpx}]
@@ -77,6 +79,7 @@ for {set c 0} {$c < 18} {incr c} {
             rect metal1 $xl $padlo $xr $padhi
             rect metal1 $xl $yvss $xr $padlo
             stack12 $x $yvss
+            stack12 $x $ytie
         }
         d* {
             for {set r 0} {$r < 6} {incr r} {
@@ -89,18 +92,14 @@ for {set c 0} {$c < 18} {incr c} {
             stack12 $x $ybus
         }
         in* {
-            # dummies below and above Rin, joined on metal3 past it
-            set ylo2 [expr {$ry0 + 2 * $rpy}]
+            # dummies below and above Rin
             set ymid [expr {$ry0 + 3 * $rpy}]
-            set yhi4 [expr {$ry0 + 4 * $rpy}]
-            rect metal1 $xl $padlo $xr [expr {$ylo2 + $rpad1}]
-            rect metal1 $xl [expr {$yhi4 - $rpad1}] $xr $padhi
+            rect metal1 $xl $padlo $xr [expr {$ymid - $rpy + $rpad1}]
+            rect metal1 $xl [expr {$ymid + $rpy - $rpad1}] $xr $padhi
             rect metal1 $xl $yvss $xr $padlo
             set xj [expr {$x + 0.3}]
             stack12 $xj $yvss
-            stack12 $xj [expr {$ylo2 + $rpad0 + 0.4}]
-            stack12 $xj [expr {$yhi4 - $rpad0 - 0.4}]
-            rect metal3 [expr {$xj - 0.2}] [expr {$ylo2 + $rpad0 + 0.2}] [expr {$xj + 0.2}] [expr {$yhi4 - $rpad0 - 0.2}]
+            stack12 $xj $ytie
             # Rin leaves on metal2 along the column's left side
             set xm [expr {$x - 0.4}]
             via1 $xm [expr {$ymid - $rpad0 - 0.4}]
@@ -112,6 +111,7 @@ for {set c 0} {$c < 18} {incr c} {
         }
     }
 }
+rect metal3 [expr {$rx0 - 0.2}] [expr {$ytie - 0.2}] [expr {$rx0 + 17 * $rpx + 0.2}] [expr {$ytie + 0.2}]
 set rright [expr {$rx0 + 17 * $rpx + 0.705}]
 
 # RESONATOR RESISTORS
@@ -358,10 +358,11 @@ rect metal1 [expr {$xcode0 + 0.2}] [expr {$ytap - 0.2}] [expr {$xcode1 - 0.2}] [
 # OP-AMP
 # Rows from the top: the p-channel row in one n-well under the compensation, then the input
 # pair with the error pair, the tail with the error tail and the input-stage sinks, and the
-# output sinks, split in two halves each and cross-coupled over two rows. Every finger is 20 um
-# wide. Sources run on metal2 straps near the bottom of each row, drains near the top, and the
-# gates on a metal1 bar above. Metal3 runs across and metal4 runs down; the CM-sense passives
-# sit below the rows.
+# output sinks, split in two halves each and cross-coupled over two rows. The input pair, the
+# loads and the output devices are split in two instances each, placed so that both devices of
+# a pair have their centroid on the row's centre. Every finger is 20 um wide. Sources run on
+# metal2 straps near the bottom of each row, drains near the top, and the gates on a metal1 bar
+# above. Metal3 runs across and metal4 runs down; the CM-sense passives sit below the rows.
 proc o {u} { return [expr {$::xc + $u}] }
 proc orect {layer u1 y1 u2 y2} {
     if {$u1 > $u2} { set t $u1; set u1 $u2; set u2 $t }
@@ -444,8 +445,10 @@ set ycm 45.0
 set ytop [expr {$ycm + 21.0}]
 set ybot [expr {$ycm - 21.0}]
 
-# p-channel row: M5P M3P MP1 | MP2 M3N M5N, sources on one vdd strap
-foreach {nf u} {7 -30.0 3 -15.0 1 -7.5 1 7.5 3 15.0 7 30.0} {
+# p-channel row: M5N b, M5P a, M3N b, M3P a, MP1 | MP2, M3N a, M3P b, M5N a, M5P b, sources
+# on one vdd strap. Odd finger counts split unevenly, so each smaller half sits further out:
+# 4 fingers at 24 um balance 3 at 32 um, and 2 at 10 um balance 1 at 20 um.
+foreach {nf u} {3 -32.0 4 -24.0 1 -20.0 2 -10.0 1 -7.5 1 7.5 2 10.0 1 20.0 4 24.0 3 32.0} {
     fet [plvt $nf] $nf $nl05 $u $yp $gp
 }
 orect metal2 -34.2 [expr {$yp - $sd - 0.19}] 34.2 [expr {$yp - $sd + 0.19}]
@@ -462,12 +465,16 @@ oplabel vdd metal2 0 [expr {$yp - $sd}]
 diode 1 $nl05 -7.5 $yp $gp
 diode 1 $nl05 7.5 $yp $gp
 set ygp [expr {$yp + $gp}]
-orect metal1 -16.0 [expr {$ygp - 0.115}] -7.3 [expr {$ygp + 0.115}]
-orect metal1 10.8 [expr {$ygp - 0.115}] 16.0 [expr {$ygp + 0.115}]
+orect metal1 -20.23 [expr {$ygp - 0.115}] -7.3 [expr {$ygp + 0.115}]
+orect metal1 9.4 [expr {$ygp - 0.115}] 20.23 [expr {$ygp + 0.115}]
 
-# input pair and error pair, the error pair's gate bars stretched to the side for a contact
-foreach {nf u} {4 -15.0 2 -7.5 2 7.5 4 15.0} {
+# input pair and error pair: M1P a, M1N a, ME1 | ME2, M1N b, M1P b; the error pair's gate bars
+# stretched to the side for a contact
+foreach {nf u} {2 -17.0 2 -13.0 2 -7.5 2 7.5 2 13.0 2 17.0} {
     fet [nlvt $nf] $nf $nl05 $u $y1 $gn
+}
+foreach s {-1 1} {
+    orect metal2 [expr {$s * 12.05}] [expr {$y1 - $sd - 0.19}] [expr {$s * 17.95}] [expr {$y1 - $sd + 0.19}]
 }
 set ygn [expr {$y1 + $gn}]
 orect metal1 -10.66 [expr {$ygn - 0.115}] -7.5 [expr {$ygn + 0.115}]
@@ -538,13 +545,20 @@ foreach s {-1 1} {
 orect metal2 -8.45 [expr {$y1 - $sd - 0.19}] 8.45 [expr {$y1 - $sd + 0.19}]
 vw metal2 0 [expr {$y2 + $sd}] [expr {$y1 - $sd}] 0.32
 
-# summing nodes onto the input pair's gates
+# summing nodes onto the input pair's gates: sump across to the outer halves, sumn above it and
+# down on metal4 to the inner halves
 set ysum [expr {$y1 + 13.0}]
+set ysumb [expr {$ysum + 1.5}]
+up 3 4 -1.25 $ysum
+hw metal3 $ysum -17.0 17.0
+up 3 4 1.25 $ysumb
+hw metal3 $ysumb -13.0 13.0
 foreach s {-1 1} {
-    up 3 4 [expr {$s * 1.25}] $ysum
-    hw metal3 $ysum [expr {$s * 1.25}] [expr {$s * 14.0}]
-    vw metal3 [expr {$s * 14.0}] [expr {$ygn + 0.5}] $ysum
-    gate 3 [expr {$s * 14.0}] $ygn
+    vw metal3 [expr {$s * 17.0}] [expr {$ygn + 0.5}] $ysum
+    gate 3 [expr {$s * 17.0}] $ygn
+    vw metal4 [expr {$s * 13.0}] [expr {$ygn + 0.5}] $ysumb
+    up 3 4 [expr {$s * 13.0}] $ysumb
+    gate 4 [expr {$s * 13.0}] $ygn
 }
 oplabel cmg metal1 -7.5 $ygn
 oplabel vcm metal1 7.5 $ygn
@@ -569,13 +583,11 @@ set yrc [expr {$yp + 17.0}]
 foreach s {-1 1} {
     set ux [expr {$s * 15.0}]
     vw metal4 $ux [expr {$y2 + $sd}] [expr {$yrc - 2.0}]
-    up 2 4 $ux [expr {$yp + $sd}]
-    up 2 4 $ux [expr {$y1 + $sd}]
     up 2 3 [expr {$s * 20.0}] [expr {$y2 + $sd}]
     hw metal3 [expr {$y2 + $sd}] [expr {$s * 20.0}] $ux
     up 3 4 $ux [expr {$y2 + $sd}]
-    gate 3 [expr {$s * 28.0}] $ygp
-    hw metal3 $yea [expr {$s * 28.0}] $ux
+    gate 3 [expr {$s * 24.0}] $ygp
+    hw metal3 $yea [expr {$s * 24.0}] $ux
     up 3 4 $ux $yea
 
     # zero resistor and Miller capacitor
@@ -584,8 +596,42 @@ foreach s {-1 1} {
     up 1 4 $ux [expr {$yrc + 2.0}]
     hw metal4 [expr {$yrc + 2.0}] $ux [expr {$s * 21.0}]
     omim [expr {$s * 20.0}] [expr {$yrc - 1.0}] [expr {$s * 40.0}] [expr {$yrc + 19.0}]
-    up 2 3 [expr {$s * 30.0}] [expr {$yp + $sd}]
     vw metal3 [expr {$s * 30.0}] [expr {$yp + $sd}] [expr {$yrc - 1.5}]
+}
+
+# halves across the rows on metal3, each drain dropping to its track on a metal2 stub
+proc track {y u1 u2 ucolumn} {
+    hw metal3 $y $u1 $u2
+    up 3 4 $ucolumn $y
+}
+proc stub {u ystrap y} {
+    vw metal2 $u $y $ystrap 0.32
+    up 2 3 $u $y
+}
+set yx1m [expr {$y1 + $sd - 3.0}]
+set yx1p [expr {$y1 + $sd - 4.5}]
+track $yx1m -17.0 17.0 -15.0
+track $yx1p -13.0 15.0 15.0
+foreach u {-17.0 17.0} { stub $u [expr {$y1 + $sd}] $yx1m }
+foreach u {-13.0 13.0} { stub $u [expr {$y1 + $sd}] $yx1p }
+
+set yx1m [expr {$yp + $sd - 3.0}]
+set yx1p [expr {$yp + $sd - 4.5}]
+set youtn [expr {$yp + $sd - 6.5}]
+set youtp [expr {$yp + $sd - 8.0}]
+track $yx1m -15.0 32.0 -15.0
+track $yx1p -32.0 15.0 15.0
+track $youtn -32.0 41.0 41.0
+track $youtp -41.0 32.0 -41.0
+foreach u {-10.0 20.0} { stub $u [expr {$yp + $sd}] $yx1m }
+foreach u {-20.0 10.0} { stub $u [expr {$yp + $sd}] $yx1p }
+stub -32.0 [expr {$yp + $sd}] $youtn
+stub 32.0 [expr {$yp + $sd}] $youtp
+foreach s {-1 1} y [list $yx1p $yx1m] {
+    set u [expr {$s * 32.0}]
+    gate 4 $u $ygp
+    vw metal4 $u $y [expr {$ygp + 0.5}]
+    up 3 4 $u $y
 }
 
 # outp, outn: output drains, crossing under the last row to the far half of the sinks
@@ -593,7 +639,8 @@ foreach s {-1 1} net {amp_p amp_n} ycross {72.0 70.5} {
     set ua [expr {$s * 41.0}]
     vw metal4 $ua $ybot [expr {$yp + $sd}]
     up 3 4 $ua [expr {$yp + $sd}]
-    hw metal3 [expr {$yp + $sd}] $ua [expr {$s * 30.0}]
+    hw metal3 [expr {$yp + $sd}] $ua [expr {$s * 24.0}]
+    up 2 3 [expr {$s * 24.0}] [expr {$yp + $sd}]
     up 3 4 $ua [expr {$y3 + $sd}]
     hw metal3 [expr {$y3 + $sd}] $ua [expr {$s * 9.0}]
     up 2 3 [expr {$s * 9.0}] [expr {$y3 + $sd}]

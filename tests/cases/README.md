@@ -19,3 +19,9 @@ applies each with `git apply` to a copy of calsar and requires the logic bench t
 lone MIM as `layout/int1.tcl` draws C0 (29.55 µm) and one as it draws an outer bank unit
 (7.3 µm), each with its metal4 strap and again without it, and writes each cell to a GDS for
 the test to extract.
+
+`int1_columns_translated.patch` is a deliberate bug in `layout/int1.tcl` that places the dp and
+dn columns of the DAC elements translated instead of mirrored, so the element centroids lie up to
+5.67 µm off the array's centre. DRC and LVS pass on it. `tests/test_centroids.py` applies it
+to a copy of the script, draws the copy with Magic and requires the centroid check to fail on
+every element but element 3.
