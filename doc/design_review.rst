@@ -5,7 +5,9 @@ The plan was reviewed before any circuit work by readers who had only the
 specification and the plan, and a second reading of the plan later added the
 cases R1 to R3. The first cut was then read as built (FC1 to FC9), and the loop
 change that followed (a resonator, and a new out-of-band gain) was reviewed by a
-reader who had only the specification and the changed plan (LC1 to LC5). This
+reader who had only the specification and the changed plan (LC1 to LC5). The IP with
+its corners closed, int1 drawn, the model and the logic was read again as built, with a
+clean clone's CI (TR1 to TR10). This
 table keeps each finding with the case that fails, the fix, and the test or run in
 this project that covers it. Where the covering part is not built yet, the finding
 says so and the part stands in ``signoff/pending``.
@@ -232,3 +234,72 @@ says so and the part stands in ``signoff/pending``.
      - The model and the agreement bench must carry Rg. Recovery with clipped op-amps is
        left to the transistor runs.
      - agreement, whose model carries Rg.
+   * - TR2
+     - major
+     - The "83 fF of wiring across C1" is Magic's sky130A extraction counting metal4-to-metal3
+       overlap inside C0's own MIM area beside the kit's MIM model: 79.78 fF on a lone C0
+       drawn as int1 draws it, 5.92 fF on a unit; about 3.2 fF is real. Every extracted run
+       carries C1 4.5–4.9% high; rc_cal counts C0's share (3.3% at code 6).
+     - The docs and comments state the cause; the signed-off rows read the extraction as it
+       is, and ``tool_mim_overcount`` in ``signoff/pending`` gives rc_cal and pm_int1
+       without the over-count. Centring int1 on its true wiring is part of TR1, not built yet.
+     - ``tests/test_mim_overcount.py``, which prints the over-count and fails if a Magic or
+       kit fixes it; ``tool_mim_overcount``, from the cal runs at each corner
+       (``--samples 0``) and loop1 of ``signoff/int1.toml`` at tt and ff_hot, at b81abd8.
+   * - TR4
+     - major
+     - The start-up bench could not see a latched op-amp: one trajectory, all supplies ramped
+       together, ideal vcm. With the first, weaker bleed (L 1 µm) put back it passed at ss,
+       125 C, low R and C (settle 0 µs, 81.4 µA, CMs 901 mV).
+     - vcm in every case is the quantizer's ladder midpoint with its own resistors and
+       decoupling; a case releases both op-amp outputs from 0 V held by .ic; at corners cooler
+       than 125 C the 100 µs ramp and that case run again at 125 C. A case that never enters
+       its windows reads the run's length, and the absolute windows give 1000 µs. Behind the
+       ladder the weak bleed's op-amps latch in the 100 µs ramp at ss_cold's process at 125 C
+       (CMs 224 and 402 mV, vcm 855 mV); released from 0 V they recover in 6 ns.
+     - startup at every corner; ``tests/faults/opamp_bleed_weak.patch`` (schematic and drawn
+       int1) fails it at ss_cold, and ``tests/faults/bias_startup_missing.patch`` still fails
+       it at all four (``signoff sim`` on 80b9083).
+   * - TR5
+     - major
+     - ``make main`` failed on a fresh clone: it did not build ``build/layout/int1.gds``,
+       which the configuration simulates int1 from.
+     - main, signoff, warmup and crossings take one list of prerequisites, ``SIM_PREREQS``
+       (all and layout); main adds setup.
+     - ``make main`` on a fresh clone, recorded in the README.
+   * - TR6
+     - major
+     - No bench checked that the flash and DAC clocks stay off until done: with run held high
+       through the calibration, run a cycle early, arm held through the decision, or a hold a
+       cycle short, the logic bench gave 0 failures in 205 cases.
+     - The logic bench fails once per case when run is high while done is low, sampled 1 ns
+       after every clock edge, and checks done, arm, read and run after every edge of each
+       search against the 17-cycle trial sequence. The four slips are kept as patches in
+       ``tests/cases/`` and give 410, 410, 205 and 205 failures.
+     - logic_bench (``signoff sim`` on 19eb93d: 0 of 205); ``tests/test_logic.py``,
+       ``test_logic_bench_fails_slip_patches``.
+   * - TR7
+     - major
+     - The reset test's unknown-detector cases passed only through RTL semantics; the routed
+       netlist gives 3832 unknown code bits in them. One slip in ``tests/test_logic.py`` (det
+       written into the code) was an equivalent rewrite.
+     - The flow bench runs the logic bench and the reset test on its own routed netlist with
+       the kit's functional cell models. The code bits of reset cases 3 to 5 are listed
+       misses, printed and not counted; done, arm, read and run still count.
+       ``doc/logic.rst`` states what an unknown detector does in hardware. The equivalent
+       slip is dropped.
+     - logic_bench_gates and logic_reset_gates (``signoff sim`` of the flow bench on 19eb93d:
+       0 and 0, 3832 listed); logic_bench and logic_reset on RTL.
+   * - TR8
+     - moderate
+     - The op-amp's matched pairs sat side by side (input pair and mirrors 30 µm apart,
+       output devices 60 µm), a vss metal3 strip ran over both Rin bodies and no DAC body,
+       and nothing checked centroids.
+     - The input pair, the loads and the output devices are drawn as two instances each
+       with their centroids on the row's centre. The dummies above Rin reach vss over the top
+       pads, so no metal lies over a matched body. A test reads the GDS, finds each matched
+       group from the drawn connectivity and fails a centroid more than a tenth of a pitch
+       off centre; a translated DAC column order must fail it. The error pair and its diodes
+       are still side by side.
+     - ``tests/test_centroids.py``; ``signoff run signoff/int1.toml`` on e633176 (pm_int1 on
+       the extraction, 63.1° worst at ff_hot, code 15).
