@@ -89,7 +89,9 @@ noise row). It holds:
 
 The box reaches 0.80 because the op-amps' finite bandwidth lowers α by a further 3 to 5%
 (an integrator reads RC·(1 + 2·f_u/GBW)), and 0.65 Ts because their lag adds to the loop
-delay, about 0.09 Ts on int2 at 300 MHz. Both integrators follow one code and one resistor
+delay, about 0.09 Ts on int2 at 300 MHz by a single-pole estimate. The built filter from the
+DAC to v2 lags the ideal one by 9.1° at 20 MHz at tt and 12.0° at ss_hot, 0.10 and 0.13 Ts
+(loopgain bench, int1 extracted, ``signoff sim`` on 292c5e4). Both integrators follow one code and one resistor
 type, so they move together within a few percent; each alone is held to 1.16.
 
 Cost

@@ -104,7 +104,7 @@ C {lab_pin.sym} 20 750 0 0 {name=l65 lab=vrefp}
 C {lab_pin.sym} -20 780 0 0 {name=l66 lab=on}
 C {lab_pin.sym} 20 810 0 0 {name=l67 lab=outp}
 C {lab_pin.sym} 20 780 0 0 {name=l68 lab=vss}
-T {native, 8/0.5 for R_on under 550 Ohm at 1.15 V at every corner (1% of R_u is 700)} -60 825 0 0 0.2 0.2 {}
+T {native, 8/0.5: R_on at 1.15 V 351 Ohm at ss_cold to 578 Ohm at ss_hot (quant bench), against 1% of R_u, 700 Ohm} -60 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 260 780 0 0 {name=M12 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 280 750 0 0 {name=l69 lab=vrefn}
 C {lab_pin.sym} 240 780 0 0 {name=l70 lab=off}

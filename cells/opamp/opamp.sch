@@ -182,7 +182,7 @@ C {lab_pin.sym} 1820 1010 0 0 {name=l104 lab=x1m}
 C {lab_pin.sym} 1780 1040 0 0 {name=l105 lab=ibias}
 C {lab_pin.sym} 1820 1070 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 1820 1040 0 0 {name=l107 lab=vss}
-T {bleed, about 20 uA: with reset on and the outputs low the pair is off, so this pulls x1m down past the loads' leakage at 125 C and M5P turns on} 1760 1090 0 0 0.2 0.2 {}
+T {bleed, 3.8 to 13.9 uA at the corners' operating point: with reset on and the outputs low the pair is off, so this pulls x1m down past the loads' leakage at 125 C and M5P turns on} 1760 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1040 0 0 {name=MLN L=0.25 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1010 0 0 {name=l108 lab=x1p}
 C {lab_pin.sym} 2080 1040 0 0 {name=l109 lab=ibias}
