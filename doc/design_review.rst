@@ -234,6 +234,23 @@ says so and the part stands in ``signoff/pending``.
      - The model and the agreement bench must carry Rg. Recovery with clipped op-amps is
        left to the transistor runs.
      - agreement, whose model carries Rg.
+   * - TR1
+     - major
+     - The loop always runs with its gain low. From the DAC to v2 the built filter reads
+       0.89–0.92 of the ideal one at 5–20 MHz at every corner (op-amp bandwidth), the NTF
+       zeros sit 5–6% low (1.096 against 1.162 MHz at tt), and int1 lands 2.5–4.1% above
+       the replica.
+     - A loop-gain bench drives the DAC units and reads both built integrators (int1
+       extracted, resonator closed, at the code whose passive copies lie nearest nominal)
+       against the ideal element-form filter at 5, 10 and 20 MHz, with the NTF zero from the
+       resonator's peak. It reads 0.816 to 0.930 (worst at ss_hot, 5 MHz) and the zeros 6 to
+       9% low (1.065 to 1.098 MHz against 1.169). The element values are not pre-distorted
+       yet. Tried on the bench only: both C0 at 28.51 µm and the Ru2 unit at 55.26 µm give
+       1.005 to 1.010 at tt with the true wiring, and 0.969 to 0.995 with the extraction's
+       over-count (TR2). Centring int1 on the replica with its true wiring, and the
+       conversions and warm-up after that change, are still to come.
+     - loop_gain (``signoff sim`` on 292c5e4), in ``signoff/pending`` with its best figure;
+       ``tests/test_loopgain.py`` for the readout.
    * - TR2
      - major
      - The "83 fF of wiring across C1" is Magic's sky130A extraction counting metal4-to-metal3
@@ -246,6 +263,14 @@ says so and the part stands in ``signoff/pending``.
      - ``tests/test_mim_overcount.py``, which prints the over-count and fails if a Magic or
        kit fixes it; ``tool_mim_overcount``, from the cal runs at each corner
        (``--samples 0``) and loop1 of ``signoff/int1.toml`` at tt and ff_hot, at b81abd8.
+   * - TR3
+     - major
+     - The DC agreement and the sndr rows pass a wrong model: with int1's gain 20% high, or
+       the DAC delay a quarter cycle long or short, agreement and sndr barely move.
+     - Not built yet: a bench that breaks the loop at the quantizer, drives the DAC from a
+       seeded code sequence and holds v1 and v2 of the model against the transistors at
+       every corner, with a planted model fault (the DAC delay a quarter cycle off).
+     - ``model_dynamics`` in ``signoff/pending``.
    * - TR4
      - major
      - The start-up bench could not see a latched op-amp: one trajectory, all supplies ramped
@@ -303,3 +328,17 @@ says so and the part stands in ``signoff/pending``.
        are still side by side.
      - ``tests/test_centroids.py``; ``signoff run signoff/int1.toml`` on e633176 (pm_int1 on
        the extraction, 63.1° worst at ff_hot, code 15).
+   * - TR9
+     - minor
+     - crossing_tail_headroom named only the tail, though ME0 also misses (0.097 V); the
+       bleeds were commented as 20 µA; the DAC switch comment gave under 550 Ω at every
+       corner; the loop note's op-amp lag was an estimate alone; cal_post could not read int1
+       as a schematic; design-review rows called built parts pending.
+     - The headroom bench prints every current source's margin, and the pending row names MT
+       and ME0 with two more attempts on the whole mirror (``doc/crossings.rst``). The bleed
+       comment gives 3.8 to 13.9 µA (headroom bench's operating point), the DAC switch 351 Ω
+       at ss_cold to 578 Ω at ss_hot (quant bench), and the loop note the built filter's lag
+       from the loop-gain bench. cal_post reads int1 as its schematic too (rc_cal 0.84% at tt
+       with ``--schematic``). Rows are up to date.
+     - headroom at every corner; ``crossing_tail_headroom`` in ``signoff/pending``;
+       ``tests/test_rcmeas.py`` for the schematic readout.

@@ -102,7 +102,7 @@ device noise.
 | dac_nrz: DAC violations | 0 | 0 | 0 | 0 | 0 | tran |
 | code changes after done, in the conversion (printed) |  | 0 | 0 | 0 | 0 | tran |
 | peak of v2 between samples (printed) |  | 548 mV | 546 mV | 514 mV | 528 mV | tran |
-| rc_cal: passive RC error after calibration, calibrated instances, int1 with its wiring | ≤ 8% | 2.55% | 3.64% | 3.93% | 4.05% | cal |
+| rc_cal: passive RC error after calibration, calibrated instances, int1 with the extraction's 83 fF across C1 (79.8 fF of it Magic's over-count) | ≤ 8% | 2.55% | 3.64% | 3.93% | 4.05% | cal |
 | RC error before calibration, at code 6 (printed) |  | 2.5% | 27.8% | 38.0% | 20.8% | cal |
 | code found / code nearest int1's nominal RC |  | 6 / 5 | 15 / 14 | 0 / 0 | 12 / 11 | cal |
 | rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 3.50% |  |  |  | cal |
@@ -142,9 +142,12 @@ record of that run), drawn by `benches/tran_post.py` with `KAZRC_PLOT` set, as `
 (schematic with int1 extracted, Hann window over the raw record, so the tone's own skirt shows
 beside it).
 
-rc_cal is the product of int1's extracted input resistor and its bank with the extracted wiring
-across it (83 fF between each summing node and its output), which the replica does not see;
-at code 6 the wiring alone lengthens int1's RC by 3.4%.
+rc_cal is the product of int1's extracted input resistor and its bank with the capacitance the
+extraction puts across it (83 fF between each summing node and its output). Only about 3.2 fF of
+that is wiring. The other 79.8 fF is Magic counting the metal4-to-metal3 overlap inside C0's own
+MIM, which the kit's MIM model already holds (`tests/test_mim_overcount.py`), so the 3.4% it adds
+to int1's RC at code 6 is 0.13% real. Without the over-count, rc_cal reads 0.81 / 1.47 / 3.93 /
+1.08% (`tool_mim_overcount` in `signoff/pending`).
 
 `signoff/pending` holds two project rows: the op-amp tail's margin at one crossing (below) and the CI's CPU minutes (Run time).
 
@@ -163,22 +166,32 @@ bench holds the nominal model against the closed form over 50 to 200 ps (32768 c
 converting −0.5, 0 and +0.3 of full scale in turn, and the model on the same inputs at the
 transistors' code, and compares the sinc2 outputs (ratio 64, one output over 128 cycles,
 after 16 cycles of settling). The planted fault `tests/faults/int1_dac_unit_shorted.patch` shorts one unit of a
-DAC column in int1's layout; the block decks see it and the model's SNDR falls under 60 dB.
+DAC column in int1's layout; the block decks see it and the model's SNDR falls under 60 dB. It
+is aimed at the project row sndr_nominal_tt, one model run at tt with the kit's nominal devices
+(57.18 dB with the fault, `signoff sim` on 32f08c7 with the patch applied), where sndr would rerun all 20.
 
 ### Calibration logic
 
 calsar has its own benches (`doc/logic.rst`): a self-checking Icarus bench around the
-real-number replica over the whole RC range and with resets pulsed mid-search (205 cases), a
+real-number replica over the whole RC range and with resets pulsed mid-search (205 cases),
+which also fails when run rises before done and checks every trial's arm and read cycles, a
 reset test that counts unknown outputs, and the stock OpenROAD flow on sky130hd with its slow
-and fast corners and a 5% derate. The planted fault `tests/faults/calsar_kept_bit_inverted.patch`
-keeps each bit on the wrong detector answer, and the logic bench catches it.
+and fast corners and a 5% derate. The flow bench then runs the logic bench and the reset test
+on its own routed netlist with the kit's functional cell models (project rows
+logic_bench_gates and logic_reset_gates). With the detector unknown, the gates make the bit
+under test unknown where RTL's `if` keeps it; those code bits (3832) are listed misses,
+printed and not counted, and `doc/logic.rst` says what an unknown detector does in hardware.
+The planted fault `tests/faults/calsar_kept_bit_inverted.patch` keeps each bit on the wrong
+detector answer, and the logic bench catches it. Four slips of the calibration sequence (run
+held high, run a cycle early, arm held through the decision, a hold a cycle short) are test
+patches in `tests/cases/` that `tests/test_logic.py` requires the logic bench to fail.
 
 `doc/datasheet.rst` gathers the figures over the four corners with their sources and plots.
 
 ### First integrator, extracted
 
 `signoff run signoff/int1.toml` in the same CI run: zero DRC errors in the kit's KLayout deck
-and Magic's rules, LVS match (98 devices and 51 nets after parallel devices are combined), 1684 fF of extracted wiring, and pm_int1 on the
+and Magic's rules, LVS match (98 devices and 51 nets after parallel devices are combined), 1684 fF of extracted capacitance (about 428 fF of it Magic's over-count inside the MIMs: 79.8 fF on each C0, 5.9 fF on each bank unit, 35.8 / 9.5 / 4.9 fF on the op-amp's 20 / 10 / 7 µm MIMs), and pm_int1 on the
 extraction:
 
 | Code | tt | ss_cold | ss_hot | ff_hot |
@@ -285,7 +298,8 @@ from outp, outn, and cms apart from cmg) are joined by the level above.
   column is one R_u of seven units in series, and the dp and dn columns of each DAC element
   are mirrored about the centre, so every element has its centroid in the middle of the array.
   Rin p and n take the middle row of the two centre columns. The other 12 places of those
-  columns and the two outer columns are shorted dummies on vss.
+  columns and the two outer columns are shorted dummies on vss. The dummies above Rin reach
+  vss on a metal3 line over the top pads, so no metal lies over a matched body.
 - Resonator resistors: 9 + 9 narrow units (0.35 × 62.93 µm), three folded columns of three per
   side, with a dummy column at each end.
 - Capacitors: each side's C0 and its 15 bank units share one metal3 bottom plate (the output),
@@ -294,7 +308,11 @@ from outp, outn, and cms apart from cmg) are joined by the level above.
   mirrors the p side about the centre line, where both summing nodes run down on metal4.
 - Switches: the bank and reset switches of both sides in one row under the capacitors, with
   the code and reset lines across.
-- Op-amp: every finger is 20 µm wide, so its 17 devices extract as 65 transistors. The rows are
+- Op-amp: every finger is 20 µm wide, so its 17 devices extract as 65 transistors. The input
+  pair, the p-channel loads and the output devices are drawn as two instances each, placed so
+  that both devices of a pair have their centroid on the row's centre (M1 halves at ±17 and
+  ±13 µm, M3 with 2 fingers at 10 µm against 1 at 20 µm, M5 with 4 fingers at 24 µm against 3
+  at 32 µm). The error pair and its diodes are still side by side. The rows are
   a p-channel row in one n-well, the input and error pairs, the tail row, and the output sinks
   split in halves and cross-coupled over two rows. The p-channel row and the input row have a
   tap above them as well as below. The Miller capacitors sit above the rows and the CM sense
@@ -303,6 +321,12 @@ from outp, outn, and cms apart from cmg) are joined by the level above.
 The results of `signoff run signoff/int1.toml` are under Results. In `signoff/kazrc.toml` int1
 runs as its extraction in every bench that holds it, with no estimated wire loads. The planted
 fault `tests/faults/dac_unit_wrong_sum.patch` lands the dp6 column on sump, and LVS catches it.
+
+`tests/test_centroids.py` reads `build/layout/int1.gds`, finds each matched group from the drawn
+connectivity (the input resistors, each DAC element's p and n units, each bank bit about C0, the
+op-amp's input pair, loads and output devices) and fails a centroid more than a tenth of a unit
+pitch off its array's centre, and any difference in the metal over the matched resistor bodies.
+A translated DAC column order (`tests/cases/int1_columns_translated.patch`) must fail it.
 
 `doc/int1_layout.png` is the GDS that `make layout` writes, drawn by `make doc/int1_layout.png`.
 
