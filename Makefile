@@ -80,12 +80,21 @@ build/stim/clock_tran.spice: kazrc/stimulus.py
 # Magic draws the first integrator from its script; the picture is for the docs.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/int1.gds
+layout: build/layout/int1.gds build/extracted/int1_fingers.spice
 
 build/layout/int1.gds: layout/int1.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1
 	@test -s $@
+
+# The whole-IP configuration simulates int1 from signoff's own extraction with each
+# transistor's fingers merged, as its schematic gives them; signoff extract refuses a layout
+# that does not match the schematic.
+build/extracted/int1.spice: build/layout/int1.gds spice/int1.spice $(LVS_NETLISTS) signoff/int1.toml
+	signoff extract signoff/int1.toml int1
+
+build/extracted/int1_fingers.spice: build/extracted/int1.spice kazrc/fingers.py
+	$(PYTHON) -m kazrc.fingers $< $@
 
 doc/int1_layout.png: build/layout/int1.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@

@@ -165,8 +165,9 @@ bench holds the nominal model against the closed form over 50 to 200 ps (32768 c
 779). The agreement bench runs the whole IP on transistors once a corner, calibrating and then
 converting −0.5, 0 and +0.3 of full scale in turn, and the model on the same inputs at the
 transistors' code, and compares the sinc2 outputs (ratio 64, one output over 128 cycles,
-after 16 cycles of settling). The planted fault `tests/faults/int1_dac_unit_shorted.patch` shorts one unit of a
-DAC column in int1's layout; the block decks see it and the model's SNDR falls under 60 dB. It
+after 16 cycles of settling). The planted fault `tests/faults/int1_dac_unit_shorted.patch` leaves one unit out of DAC
+element 3's n side in int1's schematic and layout alike, a slip that LVS cannot see; the block
+decks see it and the model's SNDR falls under 60 dB. It
 is aimed at the project row sndr_nominal_tt, one model run at tt with the kit's nominal devices
 (57.18 dB with the fault, `signoff sim` on 32f08c7 with the patch applied), where sndr would rerun all 20.
 
