@@ -480,20 +480,37 @@ set ygn [expr {$y1 + $gn}]
 orect metal1 -10.66 [expr {$ygn - 0.115}] -7.5 [expr {$ygn + 0.115}]
 orect metal1 7.5 [expr {$ygn - 0.115}] 10.66 [expr {$ygn + 0.115}]
 
-# tail halves, error tail and input-stage sinks; the 2 um sinks sit high, their drains in line
+# tail halves, error tail and the reset-mode bleeds, whose drains sit in line with the tail's
 foreach {nf u} {3 -12.5 2 0 3 12.5} {
     fet [nmos $nf 1] $nf $nl1 $u $y2 $gn
 }
-set sink [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.25 nf 1 guard 0]
-set ysink [expr {$y2 + $sd - 0.5}]
-foreach u {-20.0 20.0} {
-    fet $sink 1 0.54 $u $ysink 1.275 0.5
-    # the short device's own gate contact below it is too small an island of metal1
-    orect metal1 [expr {$u - 0.35}] [expr {$ysink - 1.55}] [expr {$u + 0.35}] [expr {$ysink - 1.17}]
-    orect metal2 [expr {$u - 0.3}] [expr {$y2 - $sd - 0.19}] [expr {$u + 0.3}] [expr {$ysink - 0.31}]
-    orect metal1 [expr {$u - 0.48}] [expr {$ysink + 1.16}] [expr {$u + 0.48}] [expr {$y2 + $gn}]
+# Each bleed is four devices in series, chained outwards from its drain at 20 um. The drain
+# sits at the drain strap's height and the top gate contacts 0.5 um under the gate bar, so
+# only the device width moves the chain's bottom end.
+set wsink 8
+set sink [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $wsink l 0.25 nf 1 guard 0]
+set ysink [expr {$y2 + $sd + 0.5 - $wsink / 2.0}]
+set ysrc [expr {$ysink - $wsink / 2.0 + 0.5}]
+set sinkpitch 1.5
+foreach s {-1 1} {
+    for {set k 0} {$k < 4} {incr k} {
+        set u [expr {$s * (20.27 + $k * $sinkpitch)}]
+        place $sink [o $u] $ysink
+        # the short device's own gate contact below it is too small an island of metal1
+        orect metal1 [expr {$u - 0.35}] [expr {$ysink - $wsink / 2.0 - 0.55}] [expr {$u + 0.35}] [expr {$ysink - $wsink / 2.0 - 0.17}]
+        orect metal1 [expr {$u - 0.48}] [expr {$ysink + $wsink / 2.0 + 0.16}] [expr {$u + 0.48}] [expr {$y2 + $gn}]
+        if {$k < 3} {
+            orect metal1 [expr {$u + $s * 0.155}] [expr {$ysink - 0.3}] [expr {$u + $s * ($sinkpitch - 0.155)}] [expr {$ysink + 0.3}]
+        }
+    }
+    via1 [o [expr {$s * 20.0}]] [expr {$y2 + $sd}]
+    set uvss [expr {$s * (20.27 + 3 * $sinkpitch + 0.27)}]
+    via1 [o $uvss] $ysrc
+    vw metal2 $uvss [expr {$y2 - $sd}] $ysrc 0.38
 }
-orect metal1 -20.3 [expr {$y2 + $gn - 0.115}] 20.3 [expr {$y2 + $gn + 0.115}]
+set ubar [expr {20.27 + 3 * $sinkpitch + 0.48}]
+orect metal1 -$ubar [expr {$y2 + $gn - 0.115}] $ubar [expr {$y2 + $gn + 0.115}]
+orect metal2 20.0 [expr {$y2 - $sd - 0.19}] [expr {$ubar - 0.2}] [expr {$y2 - $sd + 0.19}]
 
 # output sinks, cross-coupled: M6P a | MB0 | M6N a over M6N b | M6P b
 foreach {nf u} {5 -9.0 1 0 5 9.0} {

@@ -177,15 +177,45 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1040 0 0 {name=CS3 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1500 1010 0 0 {name=l102 lab=cms}
 C {lab_pin.sym} 1500 1070 0 0 {name=l103 lab=vcm}
 T {three CS less the ME1 gate, so the attenuator stays flat} 1460 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=MLP L=0.25 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=MLP L=0.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1010 0 0 {name=l104 lab=x1m}
 C {lab_pin.sym} 1780 1040 0 0 {name=l105 lab=ibias}
-C {lab_pin.sym} 1820 1070 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 1820 1070 0 0 {name=l106 lab=blp1}
 C {lab_pin.sym} 1820 1040 0 0 {name=l107 lab=vss}
-T {bleed, 3.8 to 13.9 uA at the corners' operating point: with reset on and the outputs low the pair is off, so this pulls x1m down past the loads' leakage at 125 C and M5P turns on} 1760 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1040 0 0 {name=MLN L=0.25 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bleed, four 8/0.25 in series: the W/L and short-channel threshold of one 2/0.25, so the current follows it within 17% at every corner (3.7 to 11.8 uA at their operating point) at 16 times the gate area, for under 1% of the input noise power. One long device would follow MB0 instead, about 4 times the current at W/L 8. With reset on and the outputs low the pair is off, so this pulls x1m down past the loads' leakage at 125 C and M5P turns on} 1760 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1040 0 0 {name=MLN L=0.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1010 0 0 {name=l108 lab=x1p}
 C {lab_pin.sym} 2080 1040 0 0 {name=l109 lab=ibias}
-C {lab_pin.sym} 2120 1070 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 2120 1070 0 0 {name=l110 lab=bln1}
 C {lab_pin.sym} 2120 1040 0 0 {name=l111 lab=vss}
-T {matched to MLP} 2060 1090 0 0 0.2 0.2 {}
+T {matched to MLP} 2060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1140 0 0 {name=MLP1 L=0.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1110 0 0 {name=l112 lab=blp1}
+C {lab_pin.sym} 1780 1140 0 0 {name=l113 lab=ibias}
+C {lab_pin.sym} 1820 1170 0 0 {name=l114 lab=blp2}
+C {lab_pin.sym} 1820 1140 0 0 {name=l115 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1240 0 0 {name=MLP2 L=0.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1210 0 0 {name=l116 lab=blp2}
+C {lab_pin.sym} 1780 1240 0 0 {name=l117 lab=ibias}
+C {lab_pin.sym} 1820 1270 0 0 {name=l118 lab=blp3}
+C {lab_pin.sym} 1820 1240 0 0 {name=l119 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1340 0 0 {name=MLP3 L=0.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1310 0 0 {name=l120 lab=blp3}
+C {lab_pin.sym} 1780 1340 0 0 {name=l121 lab=ibias}
+C {lab_pin.sym} 1820 1370 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 1820 1340 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1140 0 0 {name=MLN1 L=0.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1110 0 0 {name=l124 lab=bln1}
+C {lab_pin.sym} 2080 1140 0 0 {name=l125 lab=ibias}
+C {lab_pin.sym} 2120 1170 0 0 {name=l126 lab=bln2}
+C {lab_pin.sym} 2120 1140 0 0 {name=l127 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1240 0 0 {name=MLN2 L=0.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1210 0 0 {name=l128 lab=bln2}
+C {lab_pin.sym} 2080 1240 0 0 {name=l129 lab=ibias}
+C {lab_pin.sym} 2120 1270 0 0 {name=l130 lab=bln3}
+C {lab_pin.sym} 2120 1240 0 0 {name=l131 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1340 0 0 {name=MLN3 L=0.25 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1310 0 0 {name=l132 lab=bln3}
+C {lab_pin.sym} 2080 1340 0 0 {name=l133 lab=ibias}
+C {lab_pin.sym} 2120 1370 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 2120 1340 0 0 {name=l135 lab=vss}
