@@ -5,10 +5,10 @@ startup: bias and both integrators from a supply ramp and from the op-amp output
 *  low      supplies and references at their final values, the operating point taken with
 *           both op-amps' outputs held at 0 V by .ic, then released
 * each at the corner's temperature; at a corner cooler than 125 C, ramp100 and low run again
-* at 125 C with the corner's process, supply and passives. The reset-mode latch of the first,
-* weaker bleed (tests/faults/opamp_bleed_weak.patch) shows at none of the four corners, only
-* at ss with low passives at 125 C (ss_cold's process at 125 C), and there only from a slow
-* ramp: released from 0 V, the outputs rise through it.
+* at 125 C with the corner's process, supply and passives. The reset-mode latch of a bleed
+* three quarters of the one in place (four 6/0.25 in series) shows at none of the four
+* corners, only at ss with low passives at 125 C (ss_cold's process at 125 C), and there only
+* from a slow ramp: released from 0 V, the outputs rise through it.
 * In every case vcm is the quantizer's ladder midpoint (tap 7) with the ladder's own resistors
 * and decoupling, fed from vrefp and vrefn through 10 Ohm as in the whole-IP bench, so a
 * latched op-amp drags it through its CM sense attenuator as it does in the IP. With an ideal
