@@ -309,7 +309,9 @@ from outp, outn, and cms apart from cmg) are joined by the level above.
   mirrors the p side about the centre line, where both summing nodes run down on metal4.
 - Switches: the bank and reset switches of both sides in one row under the capacitors, with
   the code and reset lines across.
-- Op-amp: every finger is 20 µm wide, so its 17 devices extract as 65 transistors. The input
+- Op-amp: every finger but the bleeds' is 20 µm wide. Each bleed is four 8/0.25 µm devices in
+  series, the W/L and short-channel threshold of one 2/0.25 at 16 times its gate area, so its
+  flicker noise is under 1% of the input noise power (9 to 17% before). The input
   pair, the p-channel loads and the output devices are drawn as two instances each, placed so
   that both devices of a pair have their centroid on the row's centre (M1 halves at ±17 and
   ±13 µm, M3 with 2 fingers at 10 µm against 1 at 20 µm, M5 with 4 fingers at 24 µm against 3
@@ -320,8 +322,15 @@ from outp, outn, and cms apart from cmg) are joined by the level above.
   network below.
 
 The results of `signoff run signoff/int1.toml` are under Results. In `signoff/kazrc.toml` int1
-runs as its extraction in every bench that holds it, with no estimated wire loads. The planted
-fault `tests/faults/dac_unit_wrong_sum.patch` lands the dp6 column on sump, and LVS catches it.
+runs as its extraction in every bench that holds it, with no estimated wire loads. That netlist
+is `signoff extract`'s, with the fingers of each transistor merged into one device of nf
+fingers as the schematic gives them (`kazrc/fingers.py`, 105 transistors into 33; every
+capacitor and resistor kept), because each extracted device costs a model evaluation at every
+time step. On the same runs the merge took the cal bench at tt from 69.5 to 55.0 CPU seconds
+and the power bench from 167 to 147 seconds, with rc_cal unchanged to four digits (2.549%) and
+power within 0.01%. `signoff extract` refuses a layout that LVS fails, so the planted fault
+`tests/faults/dac_unit_wrong_sum.patch`, which lands the dp6 column on sump and which LVS
+catches, rebuilds only the GDS.
 
 `tests/test_centroids.py` reads `build/layout/int1.gds`, finds each matched group from the drawn
 connectivity (the input resistors, each DAC element's p and n units, each bank bit about C0, the
@@ -343,6 +352,9 @@ Verilator (5.046 here), xschem, Magic, netgen and KLayout, and the sky130A kit u
 
 `make check` is what `.ci/run` calls. Both install the Python packages of `requirements.txt`
 first (cocotb among them). `make main` takes 13 to 20 CPU minutes and says so before it starts.
+On a fresh clone of 73e34d2 with an empty HOME it installed, built, drew int1 and printed
+`sndr_db = 65.30` at tt in 15.5 minutes (15.3 CPU minutes), with its spectrum in
+`build/spectrum.png`.
 Outside CI, `make warmup`, `make crossings` and `make tolerance` run the warm-up, crossing and
 simulator-setting comparisons above, `make logic-test` and `make flow` run calsar's benches and
 flow into `build/`, and `make layout` draws int1 into `build/layout/`. The flow needs
