@@ -339,6 +339,15 @@ says so and the part stands in ``signoff/pending``.
        comment gives 3.8 to 13.9 µA (headroom bench's operating point), the DAC switch 351 Ω
        at ss_cold to 578 Ω at ss_hot (quant bench), and the loop note the built filter's lag
        from the loop-gain bench. cal_post reads int1 as its schematic too (rc_cal 0.84% at tt
-       with ``--schematic``). Rows are up to date.
+       with ``--schematic``). Rows are up to date. The bleeds, 9 to 17% of the noise power
+       (95 to 97% flicker), are now four 8/0.25 devices in series each, in the schematic and
+       the drawn int1: the W/L and short-channel threshold of one 2/0.25 (a single 8/1 would
+       carry about four times the current), 3.7 to 11.8 µA over the corners, under 1% of the
+       noise power. Noise reads 50.97 / 47.58 / 54.22 / 47.30 µVrms at tt, ss_cold, ss_hot,
+       ff_hot (54.30 / 50.85 / 56.69 / 51.75 before), and pm_int1, startup, cal and
+       cal_hot_low_rc hold. The DAC's rise and fall delays in the model are TR10's companion.
      - headroom at every corner; ``crossing_tail_headroom`` in ``signoff/pending``;
-       ``tests/test_rcmeas.py`` for the schematic readout.
+       ``tests/test_rcmeas.py`` for the schematic readout; noise, startup, cal and loop2
+       (``signoff sim`` at 3d75e6d, int1 extracted) and ``signoff run signoff/int1.toml``;
+       ``tests/faults/opamp_bleed_weak.patch`` (four 2/0.25 in series) fails startup at every
+       corner.
