@@ -10,13 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kazrc import agree, blocks, invariants, spicerun  # noqa: E402
 
+NOISE_SEED = 5105  # the model's input noise; the transient carries none
+
 
 def model_values(parameters, conversion, folder):
     from kazrc import model
 
     # the model drives its input through the bench's 50 ohm itself, as the deck does
     record = model.run(parameters, agree.segments(conversion), jitter_rms=0.0, seed=1,
-                       workdir=folder / "model", code=conversion.code)
+                       workdir=folder / "model", code=conversion.code, noise_seed=NOISE_SEED)
     codes = getattr(record, "codes", None)
     if codes is None or len(codes) < conversion.codes.size:
         raise RuntimeError(f"the model returned {0 if codes is None else len(codes)} codes, "

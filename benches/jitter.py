@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Jitter bench: psi of the synthesised loop, the jitter-limited SNR at -3 dBFS, and the
-nominal model's SNR against the closed form over 50 to 200 ps of rms jitter."""
+nominal model, with the input-referred noise of int1 and the DAC at tt, against the closed form
+over 50 to 200 ps of rms jitter."""
 
 import os
 import sys
@@ -9,13 +10,14 @@ from pathlib import Path
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kazrc import jitter, loop, model  # noqa: E402
+from kazrc import blocks, jitter, loop, model, spicerun  # noqa: E402
 
 PSI_TOLERANCE_PCT = 0.1
 PREDICTION_TOLERANCE_DB = 1.5
 MODEL_SIGMAS = (50e-12, 100e-12, 150e-12, 200e-12)
 MODEL_CYCLES = 32768  # after settling; an 8192-cycle record spreads by about 0.25 dB
 MODEL_SEED = 3003  # the dT sequence of every point, and the tone of the jitter-free run
+NOISE_SEED = 3103  # the input noise of every run, the jitter-free one too
 
 
 def main():
@@ -52,8 +54,10 @@ def model_against_prediction(psi):
     """Nominal model at each jitter against the closed form plus its own jitter-free noise."""
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/jitter"))
     params = model.nominal_params()
+    params["vnoise"] = blocks.noise_density(workdir / "blocks", spicerun.corner_from_environment())
+    print(f"model_vnoise_nv = {params['vnoise'] * 1e9:.2f}")
     record, free, frequency, tone_bin = model.convert_tone(
-        params, MODEL_CYCLES, 0.0, MODEL_SEED, workdir=workdir / "free")
+        params, MODEL_CYCLES, 0.0, MODEL_SEED, workdir=workdir / "free", noise_seed=NOISE_SEED)
     print(f"model_record_cycles = {MODEL_CYCLES}")
     print(f"model_tone_bin = {tone_bin}")
     print(f"model_tone_hz = {frequency:.1f}")
@@ -63,7 +67,8 @@ def model_against_prediction(psi):
     measured, predicted = [], []
     for sigma in MODEL_SIGMAS:
         record, result, _, _ = model.convert_tone(
-            params, MODEL_CYCLES, sigma, MODEL_SEED, workdir=workdir / f"j{sigma * 1e12:.0f}")
+            params, MODEL_CYCLES, sigma, MODEL_SEED, workdir=workdir / f"j{sigma * 1e12:.0f}",
+            noise_seed=NOISE_SEED)
         expected = jitter.predicted_snr_db(sigma, psi, free.amplitude, frequency,
                                            free.noise_power)
         measured.append(result.sndr_db)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: the block decks give the model its parameters at signoff's corner and
 mismatch sample; the model calibrates and converts -3 dBFS near 1.9 MHz with 5 ps and with
-20 ps of rms clock jitter."""
+20 ps of rms clock jitter, with the circuit's input-referred noise."""
 
 import json
 import os
@@ -11,17 +11,21 @@ from pathlib import Path
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kazrc import model  # noqa: E402
+from kazrc import blocks, model  # noqa: E402
 
 RECORD = 16384  # decisions analysed, after model.SETTLE; 8192 spread by about 0.7 dB
 JITTER_SEED = 4005  # dT sequence of the 5 ps record
 JITTER20_SEED = 4020  # dT sequence of the 20 ps record
+NOISE_SEED = 4105  # input noise of the 5 ps record
+NOISE20_SEED = 4120  # input noise of the 20 ps record
 
 
 def block_parameters(workdir):
-    from kazrc import blocks
     params = blocks.measure(workdir / "blocks")
     cpu = params.pop("cpu_s", {})
+    frequency, density = blocks.noise_spectrum(workdir / "blocks" / "noise_spectrum.txt")
+    print(f"noise_corner_khz = {blocks.flicker_corner(frequency, density) / 1e3:.1f}")
+    print(f"noise_floor_nv = {density[-1] * 1e9:.2f}")
     return params, cpu
 
 
@@ -36,9 +40,9 @@ def main(argv):
     (workdir / "params.json").write_text(json.dumps(params, indent=1, default=float))
 
     record, result, frequency, tone_bin = model.convert_tone(
-        params, RECORD, 5e-12, JITTER_SEED, workdir=workdir / "j5")
+        params, RECORD, 5e-12, JITTER_SEED, workdir=workdir / "j5", noise_seed=NOISE_SEED)
     record20, result20, _, _ = model.convert_tone(
-        params, RECORD, 20e-12, JITTER20_SEED, workdir=workdir / "j20")
+        params, RECORD, 20e-12, JITTER20_SEED, workdir=workdir / "j20", noise_seed=NOISE20_SEED)
     if record20.code != record.code:
         raise RuntimeError(f"the two calibrations found codes {record.code} and {record20.code}")
 
@@ -48,6 +52,11 @@ def main(argv):
     print(f"cal_cycles = {record.cal_cycles}")
     print(f"alpha1 = {alpha1:.4f}")
     print(f"alpha2 = {alpha2:.4f}")
+    print(f"delay_rise_ts = {params['delay_rise'] / params['ts']:.4f}")
+    print(f"delay_fall_ts = {params['delay_fall'] / params['ts']:.4f}")
+    print(f"delay_rise_minus_fall_ps = {(params['delay_rise'] - params['delay_fall']) * 1e12:.1f}")
+    print(f"vnoise_nv = {params['vnoise'] * 1e9:.2f}")
+    print(f"noise_uvrms = {params['vnoise'] * (blocks.NOISE_BAND[1] - blocks.NOISE_BAND[0])**0.5 * 1e6:.2f}")
     print(f"record_cycles = {RECORD}")
     print(f"tone_bin = {tone_bin}")
     print(f"tone_hz = {frequency:.1f}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Warm-up on the model: the block decks at -40 C and at 125 C, calibration with one set and
-conversion of -3 dBFS near 1.9 MHz with the other, at the code the first one found."""
+conversion of -3 dBFS near 1.9 MHz with the other, at the code the first one found, with the
+input-referred noise of the converting temperature."""
 
 import json
 import os
@@ -15,6 +16,7 @@ from kazrc import model  # noqa: E402
 COLD, HOT = -40.0, 125.0
 RECORD = 16384
 JITTER_SEED = 4005  # as the model bench's 5 ps record
+NOISE_SEED = 4105  # as the model bench's 5 ps record
 RESISTOR_DRIFT = 1.094  # res_high_po from -40 to 125 C, for a run on the nominal set (--nominal)
 
 
@@ -36,7 +38,7 @@ def drifted(params, factor):
 
 
 def calibrate(params, workdir):
-    return model.run(params, [{"cycles": 1, "dc": 0.0}], workdir=workdir).code
+    return model.run(params, [{"cycles": 1, "dc": 0.0}], workdir=workdir, noise_seed=NOISE_SEED).code
 
 
 def main(argv):
@@ -55,7 +57,8 @@ def main(argv):
     for calibrated, converted, name in ((COLD, HOT, "cold_to_hot"), (HOT, COLD, "hot_to_cold")):
         code = codes[calibrated]
         record, result, frequency, tone_bin = model.convert_tone(
-            sets[converted], RECORD, 5e-12, JITTER_SEED, workdir=workdir / name, code=code)
+            sets[converted], RECORD, 5e-12, JITTER_SEED, workdir=workdir / name, code=code,
+            noise_seed=NOISE_SEED)
         alpha1, alpha2 = model.alphas(sets[converted], code)
         figures[name] = result.sndr_db
         print(f"{name}_code = {code}")

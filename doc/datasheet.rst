@@ -129,12 +129,23 @@ SNDR against input level
 
 .. image:: model_level.png
 
-On the model at nominal parameters (``doc/plots.py level`` on 1a0e98e, 16384 cycles a point
-at bin 389, 5 ps, seed 4004), SNDR peaks at 66.6 dB at −1 dBFS. At 0 dBFS the quantizer
-overloads and SNDR falls to 61.5 dB. Below −50 dBFS the loop settles into patterns between
-two adjacent codes and no longer follows the input: at −60 dBFS SNDR is −0.7 dB. This is the
-dead zone of leaky integrators. With both op-amps' gain raised from the nominal 50 dB to
-100 dB, the same −60 dBFS record read 11.1 dB.
+On the model at tt with the circuit's noise (bench dynamic_range, ``signoff sim`` at tt with
+``--samples 0`` on the issue12-noise branch, drawn by ``doc/plots.py level``), SNDR peaks at
+66.24 dB at −1 dBFS. At 0 dBFS the quantizer overloads and SNDR falls to 61.06 dB. The model
+carries the input-referred noise of int1 and the DAC from the noise block deck, 45.6 µVrms in
+2 MHz at 27 C, and each level is a run of 32768 cycles at bin 779 (1.9019 MHz) with 5 ps of
+jitter. The levels are −80, −75 and −70 dBFS, 2 dB steps to −58 dBFS, −55 and −50 dBFS,
+10 dB steps to −10 dBFS, and −6, −4, −3, −2, −1 and 0 dBFS.
+
+SNDR crosses 0 dB at −67.9 dBFS, so the dynamic range, from that level to the peak's, is
+66.9 dB against at least 63 dB (row dynamic_range). The curve is uneven below −60 dBFS,
+where the output follows a small input only in part and neighbouring levels differ by up to
+5 dB. The circuit's noise does not dither the loop evenly there. Three more pairs of jitter and noise
+seeds on the bench's parameters (4406 to 4408 and 4506 to 4508) put the crossing at −68.4,
+−66.9 and −69.4 dBFS and the dynamic range at 67.4, 65.9 and 68.4 dB, with the peak at
+−1 dBFS every time. Above −60 dBFS the curve follows the level with a slope near 1. At
+−60 dBFS this run reads 12.9 dB, where the noiseless nominal model (``doc/plots.py level``
+on 1a0e98e, 16384 cycles) read −0.7 dB.
 
 SNR against clock jitter
 ------------------------
@@ -219,4 +230,5 @@ Integration notes
   common-mode sense node apart from the error pair's gate, so that loop benches can break
   each loop outside the cell. The level above must join each pair, as ``spice/kazrc.spice``
   does.
-- Inputs below about −50 dBFS fall into the dead zone described above.
+- Below about −60 dBFS SNDR no longer follows the input level smoothly (see SNDR against
+  input level).

@@ -16,8 +16,8 @@ single pole with its loaded DC gain and gain-bandwidth, and drives its output as
 source. With e1 and e2 the differential summing-node voltages, vc1 and vc2 the capacitor
 voltages and s_k = ±1 the state of DAC unit k:
 
-- node 1: C1·dvc1/dt = (u − e1)/(Rin + 50 Ω) + i1 − e1·Σ 1/Ru1_k − (v2 + e1)/Rg,
-  with e1 = vc1 − v1
+- node 1: C1·dvc1/dt = (u + n − e1)/(Rin + 50 Ω) + i1 − e1·Σ 1/Ru1_k − (v2 + e1)/Rg,
+  with e1 = vc1 − v1 and n the input-referred circuit noise (see Noise)
 - node 2 has no capacitance, so e2 = (v1/R2 + i2 + (vc2 − v2)/Rz) / (1/R2 + Σ 1/Ru2_k + 1/Rz)
   and C2·dvc2/dt = (e2 − vc2 + v2)/Rz
 - op-amp k: dv_k/dt = ω_k·(A0_k·e_k − v_k), with ω_k = 2π·GBW_k/A0_k
@@ -26,13 +26,17 @@ voltages and s_k = ±1 the state of DAC unit k:
 
 The 50 Ω is the bench's source resistance per side, which the transistor benches also use.
 On each rising edge the flash compares v2 with its seven thresholds (unit k is high when v2
-lies above threshold k), and the DAC takes the new states ``delay`` after that edge.
+lies above threshold k). A unit going high takes its new state ``delay_rise`` after that edge
+and a unit going low ``delay_fall`` after it.
 
-Between two edges the loop is linear: the DAC currents are constant and the input comes from
-a sine generator, nine states in all. The model steps it exactly, with the matrix exponential
-over [0, delay] and over [delay, Ts], found by scaling and squaring a 16-term Taylor series
-(scaled norm at most 0.5) and recomputed only when the code or the input frequency changes.
-There are no sub-steps, so there is no step size to hold.
+Between two edges the loop is linear: the DAC currents are constant between the two DAC
+edges, and the input comes from a sine generator plus a held noise sample, nine states in all.
+The model steps it exactly, with the matrix exponential over [0, d1], [d1, d2] and [d2, Ts],
+where d1 and d2 are the shorter and the longer of the two delays, found by scaling and squaring
+a 16-term Taylor series (scaled norm at most 0.5) and recomputed only when the code or the
+input frequency changes. There are no sub-steps, so there is no step size to hold. A
+thermometer code moves all its changing units the same way at an edge, so in a cycle only one
+of the two DAC edges changes a current.
 
 We checked the equations against the exact sampled loop of ``kazrc/modulator.py``. With
 A0 = 1e7 and GBW = 2 THz, v2 at each decision matches that loop, driven by the model's own
@@ -54,7 +58,7 @@ done                   68 cycles after the release at nominal values, as on tran
 integrators released   at the edge where done rises, with the first input segment
 decision n             on the (n+1)-th rising edge after done; ``codes[n]`` is its count of
                        high units (0 to 7), ``v2[n]`` the flash input it saw
-DAC edge of decision   ``delay`` after that edge, early by dT(n) (see Jitter)
+DAC edge of decision   ``delay_rise`` or ``delay_fall`` after that edge, early by dT(n)
 =====================  =====================================================================
 
 ``run(..., code=N)`` forces the banks to code N after the same calibration sequence, and the
@@ -69,7 +73,29 @@ rms jitter. An early edge lets the new currents flow dT longer, which is a charg
 on C1. Node 2 has no capacitance, so the charge passes it as an impulse of area q/G2: Rz
 carries its share onto C2 and op-amp 2 integrates it. A constant dT of 20 ps on every edge
 gives the same v2 as a loop delay 20 ps shorter within 0.6 µV over 200 cycles, against
-12 mV for a delay 20 ps longer, which holds the sign.
+12 mV for a delay 20 ps longer, which holds the sign. The same equivalence checks the split
+delays: a run with the rise 20 ps late and the fall 20 ps early follows the one-delay model
+driven by dT = −20 ps on every rising code and +20 ps on every falling code, and the run with
+rise and fall swapped does not (``tests/test_model.py``).
+
+Noise
+-----
+
+The circuit's input-referred noise enters at the input, in series with u. In cycle n the
+model holds n = vnoise·√(fs/2)·g(n), with g(n) from ``numpy.random.default_rng(seed)`` and
+fs = 1/Ts. A held white sequence has a one-sided density of vnoise² in band (the hold's
+sinc² loses 1% at 2 MHz), so the loop sees the noise row's power over the 2 MHz band. vnoise
+is the white density that carries the power of the noise deck's .noise result over 1 kHz to
+2 MHz (``doc/model_parameters.rst``). The input-referred spectrum has a flicker corner at
+47 kHz at tt and 35 kHz at ss_hot, where its power density is twice the floor at 2 MHz, and
+its density lies within 4% of that floor from 500 kHz up. We take it as white in band, which
+moves the flicker power from the lowest bins to the whole band. The excess over the floor is
+22% of the in-band power at tt, and SNDR counts all of it in either form. Every bench names
+its noise seed beside its jitter seed. The design values (``nominal_params()``) carry no
+noise, so ``make model`` stays noiseless.
+
+Only int1 and the DAC are in the noise. int2, the flash comparators and the references add
+their own, which the model leaves out.
 
 Parameters
 ----------
@@ -91,15 +117,17 @@ ru2             7      int2 DAC unit, as ru1
 c2              16     int2 capacitance at each code
 a0, gbw         2, 2   loaded DC gain and gain-bandwidth of op-amp 1 and op-amp 2
 thresholds      7      flash thresholds at v2p − v2n, ascending, offsets included
-delay           1      flash sampling edge to the DAC outputs' half swing
+delay_rise      1      flash sampling edge to the half swing of a DAC unit going high
+delay_fall      1      the same for a unit going low
 tau_rep         16     replica R_rep·C_rep at each code, node parasitics included
 vth             1      detector threshold at the replica node, with its offset
+vnoise          1      input-referred noise density of int1 and the DAC, V/√Hz differential
 ==============  =====  =====================================================================
 
 The design values are the loop's elements (``loop.design_elements()``), banks of 0.72 to
 1.40 times 2.45 pF in 16 steps, ideal DAC units of 7·Rin and thresholds at (2k − 6)/14 V,
-a delay of 0.52 Ts, the op-amps at their budgets of 50 dB and 300 MHz, and a replica that
-trips half a code step above the nominal RC, so that calibration finds code 6. The model
+both delays at 0.52 Ts, the op-amps at their budgets of 50 dB and 300 MHz, a replica that
+trips half a code step above the nominal RC, so that calibration finds code 6, and no noise. The model
 reads them from a text file that ``kazrc/model.py`` writes after checking them; a missing
 file, a name out of order, a short list or anything after the last line stops the run.
 
@@ -138,6 +166,19 @@ Jitter     Model        Prediction  Deviation
 200 ps     56.68 dB     55.77 dB    0.91 dB
 =========  ===========  ==========  =========
 
+The same bench with the circuit noise at tt (vnoise 32.26 nV/√Hz from the noise block deck,
+noise seed 3103; ``signoff sim`` of jitter at tt on the issue12-noise branch) reads 64.15 dB
+without jitter, and the prediction takes that run's noise, circuit noise included:
+
+=========  ===========  ==========  =========
+Jitter     Model        Prediction  Deviation
+=========  ===========  ==========  =========
+50 ps      62.76 dB     62.80 dB    0.04 dB
+100 ps     60.53 dB     60.25 dB    0.28 dB
+150 ps     58.55 dB     57.84 dB    0.71 dB
+200 ps     56.63 dB     55.81 dB    0.82 dB
+=========  ===========  ==========  =========
+
 The model stays above the prediction because the closed form takes the quantization error
 as white with LSB²/12. The model's error has 0.96 of that variance, but after
 (1 − z⁻¹)·NTF its power is 0.78 of the white figure (the variance of v(n) − v(n−1) is 0.0351
@@ -166,9 +207,27 @@ over-count inside C0's MIM (``tool_mim_overcount`` in ``signoff/pending``): the 
 samples of the rows at tt read 62.90 to 64.94 dB with 5 ps and 62.57 to 64.50 dB with 20 ps;
 the samples at the other three corners were not run here.
 
+With the circuit noise and the split DAC delays (``signoff sim`` of model at tt and ss_hot,
+``--samples 0``, on the issue12-noise branch; noise seeds 4105 and 4120 beside jitter seeds
+4005 and 4020):
+
+=========  ==========  ==========  ============  ===========  =============  ==============
+Corner     Rise (Ts)   Fall (Ts)   Rise − fall   Noise, 2 MHz  SNDR, 5 ps     SNDR, 20 ps
+=========  ==========  ==========  ============  ===========  =============  ==============
+tt         0.5346      0.5365      −23.8 ps      45.61 µV     63.16 dB       63.30 dB
+ss_hot     0.5448      0.5452      −5.7 ps       56.69 µV     63.77 dB       63.36 dB
+=========  ==========  ==========  ============  ===========  =============  ==============
+
+The same bench at tt without noise and with one mean delay, on 73e34d2, read 63.90 and
+64.28 dB. The noise figures are the noise row's own at ss_hot (125 C, 56.7 µV) and lower at
+tt, which runs at 27 C.
+
 Warm-up (``model_warmup`` at tt, same commits): calibrated at −40 C (code 6) and converting
 at 125 C, α1 0.920 and α2 0.957, 62.09 dB; calibrated at 125 C (code 5) and converting at
 −40 C, α1 1.050 and α2 1.084, 65.91 dB. The transistor warm-up run found code 7 at −40 C.
+With the circuit noise of the converting temperature (noise seed 4105, ``signoff sim`` of
+model_warmup at tt on the issue12-noise branch) the same runs read 62.51 dB (code 6) and
+64.84 dB (code 5).
 
 Planted fault
 -------------
@@ -194,7 +253,10 @@ CPU time on this machine, one thread:
 - a model run of 17408 decisions with calibration, 1.3 to 1.6 s of simulator and cocotb,
   and 2.8 s for 66560 decisions;
 - the model bench at one corner and sample, 62 to 70 s, of which the block decks take 53
-  to 60 s;
+  to 60 s; the noise deck adds 0.7 to 1.0 s and the noise samples about 0.3 s to the two
+  model runs;
+- the dynamic-range bench, 116 s at tt: 59 s of block decks and 57 s for 21 model runs of
+  33792 decisions;
 - the warm-up bench, 124 s, most of it two sets of block decks;
 - the jitter bench, 17 s.
 

@@ -1,7 +1,7 @@
 Model parameters and agreement
 ==============================
 
-The real-number model takes its element values from four small decks of the project's own
+The real-number model takes its element values from five small decks of the project's own
 blocks, run at the corner and mismatch sample that signoff gives the bench. int1 is the
 netlist that signoff gives, its extraction in ``signoff/kazrc.toml``, and every other block
 is its schematic. ``kazrc/blocks.py`` runs the decks of ``benches/blocks`` and returns the
@@ -36,9 +36,10 @@ We measure each value the way the loop uses it, so that the model needs no corre
   depend on the ramp's rate. At tt the 8.3 mV ramp that the deck used before read comparator 1
   at −274.6 mV and this ramp at −292.1 mV, further apart than either step, so the decisions
   carry some memory of the cycles before. In the loop the input moves by far more than either
-  ramp from one cycle to the next. The loop delay is the mean time
-  from the comparators' clock edge to each unit's differential zero crossing, over a rise and
-  a fall of all seven units.
+  ramp from one cycle to the next. The rise delay is the mean time from the comparators'
+  clock edge to the differential zero crossing of a unit going high, and the fall delay that
+  of a unit going low, each over all seven units. Every unit must rise and fall at least once
+  in the deck.
 - ``replica.sp`` runs the 16 calibration trials that calsar would, one at each code, with
   arm and read timed as calsar's. τ_rep at a code is the time constant that takes a node
   released from vss to its level at the read edge in exactly 12 cycles towards vrefp, so the
@@ -46,6 +47,13 @@ We measure each value the way the loop uses it, so that the model needs no corre
 - ``detector.sp`` bisects the replica's source over ten single trials at code 8, so that the
   node crosses the detector's threshold at the read edge. vth is halfway between the highest
   node level read low and the lowest read high, to about 0.5 mV.
+
+- ``noise.sp`` is the noise bench's circuit: int1 with its DAC units held at 4 of 7, the bias,
+  int2's input resistors as its load, a noiseless servo and ideal references, at code 7. It
+  runs ``.noise`` from 1 kHz to 2 MHz with the default solver, because KLU gives wrong
+  ``.noise`` results, and takes about a second. vnoise is the input-referred total over that
+  band divided by √(2 MHz − 1 kHz). At tt and 125 C the deck reads 54.30 µV at code 7, 54.20
+  µV at code 0 and 54.38 µV at code 15, so one code serves every calibration.
 
 Resistances are the harmonic mean of their two sides, which is the weight of a differential
 input, and capacitances and Rz are the mean of their two sides.

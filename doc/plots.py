@@ -51,7 +51,6 @@ def calibration(run, out):
 
 
 # MODEL: SPECTRUM, SNDR AGAINST LEVEL, SNR AGAINST JITTER
-LEVELS_DBFS = [-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0]
 JITTERS_PS = [1, 2, 5, 10, 20, 50, 100, 150, 200]
 MODEL_CYCLES = 16384
 MODEL_SEED = 4004  # every point's dT sequence and the tone's start
@@ -68,25 +67,27 @@ def model_spectrum(out, work):
     print(f"{out}: SNDR {result.sndr_db:.2f} dB, code {record.code}")
 
 
-def level(out, work):
-    from kazrc import model, spectrum
-    params = model.nominal_params()
-    frequency, tone_bin = model.coherent_frequency(MODEL_CYCLES, 1.9e6, 1.0 / params["ts"])
-    sndr = []
-    for dbfs in LEVELS_DBFS:
-        amplitude = model.FULL_SCALE * 10.0**(dbfs / 20.0)
-        record = model.run(params, [{"cycles": model.SETTLE + MODEL_CYCLES, "sine": [amplitude, frequency]}],
-                           jitter_rms=5e-12, seed=MODEL_SEED, workdir=work / f"level{dbfs}")
-        result = spectrum.analyse(record.levels()[model.SETTLE:], frequency, 1.0 / params["ts"])
-        sndr.append(result.sndr_db)
-        print(f"{dbfs} dBFS: SNDR {result.sndr_db:.2f} dB, v2 peak {np.max(np.abs(record.v2)):.3f} V")
+def level(run, out):
+    """SNDR against level as the dynamic-range bench printed it at tt."""
+    from kazrc import dynamic_range
+    figures = read_figures(run / "spec" / "dynamic_range" / "tt" / "command.log")
+    levels = list(dynamic_range.LEVELS_DBFS)
+    sndr = [figures[f"sndr_{'m' if dbfs < 0 else ''}{abs(dbfs):g}dbfs_db"] for dbfs in levels]
+    found = dynamic_range.dynamic_range(levels, sndr)
+    if abs(found.range_db - figures["dynamic_range_db"]) > 0.01:
+        raise ValueError(f"the bench printed {figures['dynamic_range_db']} dB, the figures give {found.range_db:.2f}")
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    ax.plot(LEVELS_DBFS, sndr, marker="o")
+    ax.plot(levels, sndr, marker="o")
+    ax.axhline(0, color="0.5", linewidth=0.8)
     ax.axhline(60, color="0.5", linestyle=":")
+    ax.annotate("", xy=(found.peak_dbfs, 3), xytext=(found.zero_dbfs, 3),
+                arrowprops={"arrowstyle": "<->", "color": "0.3"})
+    ax.text(0.5 * (found.peak_dbfs + found.zero_dbfs), 5, f"dynamic range {found.range_db:.1f} dB",
+            ha="center", fontsize=8)
     ax.set_xlabel("input level (dBFS)")
     ax.set_ylabel("SNDR in 2 MHz (dB)")
-    ax.set_title(f"Model, nominal parameters: {MODEL_CYCLES} cycles a point, tone bin {tone_bin}, "
-                 "5 ps rms jitter", fontsize=9)
+    ax.set_title(f"Model at tt with circuit noise: {int(figures['record_cycles'])} cycles a point, "
+                 f"tone bin {int(figures['tone_bin'])}, 5 ps rms jitter", fontsize=9)
     ax.grid(True, linewidth=0.3)
     fig.tight_layout()
     fig.savefig(out)
@@ -139,7 +140,7 @@ def main():
     elif args.plot == "spectrum":
         model_spectrum(args.out, args.work)
     elif args.plot == "level":
-        level(args.out, args.work)
+        level(args.run, args.out)
     else:
         jitter_plot(args.out, args.work)
 

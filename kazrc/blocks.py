@@ -23,7 +23,7 @@ SIDES = ("p", "n")
 INT1_BANKS = {"p": ("sump", "outn"), "n": ("sumn", "outp")}
 DECKS = Path(__file__).resolve().parents[1] / "benches" / "blocks"
 KEYS = ("ts", "vrefp", "vrefn", "vcm", "rin", "rg", "ru1", "c1", "r2", "rz", "ru2", "c2",
-        "a0", "gbw", "thresholds", "delay", "tau_rep", "vth")
+        "a0", "gbw", "thresholds", "delay_rise", "delay_fall", "tau_rep", "vth", "vnoise")
 
 
 # READERS
@@ -201,10 +201,12 @@ def thresholds(time, wave, vdd):
     return levels
 
 
-def loop_delay(time, wave, vdd):
-    """Mean time from the sampling edge to each DAC unit's differential zero crossing."""
+def loop_delays(time, wave, vdd):
+    """Mean time from the sampling edge to the differential zero crossing of a unit going high
+    (rise) and of a unit going low (fall)."""
     edges = sampling_edges(time, wave, vdd)
-    delays = []
+    delays = {True: [], False: []}
+    moved = set()
     for unit in range(UNITS):
         output = wave[f"u{unit}"]
         positive = output > 0.0
@@ -212,14 +214,56 @@ def loop_delay(time, wave, vdd):
             crossing = time[k] + output[k] / (output[k] - output[k + 1]) * (time[k + 1] - time[k])
             before = edges[edges < crossing]
             if before.size:
-                delays.append(crossing - before[-1])
-    if len(delays) < 2 * UNITS:
-        raise ValueError(f"{len(delays)} DAC transitions found, fewer than a rise and a fall of every unit")
-    delays = np.array(delays)
-    if np.any(delays <= 0.5 * TS) or np.any(delays >= TS):
-        raise ValueError(f"a DAC transition lies {delays.min():.3g} to {delays.max():.3g} s after its edge, "
+                delays[bool(positive[k + 1])].append(crossing - before[-1])
+                moved.add((unit, bool(positive[k + 1])))
+    missing = [f"{unit} {'up' if going_high else 'down'}" for unit in range(UNITS)
+               for going_high in (True, False) if (unit, going_high) not in moved]
+    if missing:
+        raise ValueError(f"no DAC transition of unit {', '.join(missing)}")
+    every = np.concatenate([delays[True], delays[False]])
+    if np.any(every <= 0.5 * TS) or np.any(every >= TS):
+        raise ValueError(f"a DAC transition lies {every.min():.3g} to {every.max():.3g} s after its edge, "
                          "outside the half cycle after the falling edge")
-    return float(np.mean(delays))
+    return float(np.mean(delays[True])), float(np.mean(delays[False]))
+
+
+# NOISE DECK: INPUT-REFERRED NOISE OF INT1 AND THE DAC
+
+NOISE_BAND = (1e3, 2e6)  # Hz, the noise row's band
+FLICKER_EXCESS = 2.0  # the flicker corner is where the noise power density is this times the floor
+
+
+def input_noise(path):
+    """White density, V/sqrt(Hz) differential, that carries the .noise result's power over the band."""
+    total = _get(read_print(path), "inoise_total")
+    if total <= 0.0:
+        raise ValueError(f"{path}: input-referred noise of {total:.4g} V")
+    return float(total / math.sqrt(NOISE_BAND[1] - NOISE_BAND[0]))
+
+
+def noise_spectrum(path):
+    """Frequencies and input-referred density, V/sqrt(Hz), from the noise deck's wrdata file."""
+    frequency, wave = invariants.read_wrdata(path, ["density"])
+    density = wave["density"]
+    if frequency[0] > NOISE_BAND[0] * 1.01 or frequency[-1] < NOISE_BAND[1] * 0.99:
+        raise ValueError(f"{path}: spectrum spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, not the band")
+    if np.any(density <= 0.0) or np.any(np.diff(frequency) <= 0.0):
+        raise ValueError(f"{path}: the spectrum is not a noise density")
+    return frequency, density
+
+
+def flicker_corner(frequency, density):
+    """Frequency where the density's square falls to FLICKER_EXCESS times the floor at the band's
+    top, log-interpolated; the band's bottom if it lies below that already."""
+    if density[-1] > 1.1 * density.min():
+        raise ValueError("the noise rises towards the band's top, so it has no white floor there")
+    excess = density**2 / density[-1]**2
+    above = np.nonzero(excess >= FLICKER_EXCESS)[0]
+    if not above.size:
+        return float(frequency[0])
+    k = above[-1]
+    fraction = math.log(excess[k] / FLICKER_EXCESS) / math.log(excess[k] / excess[k + 1])
+    return float(frequency[k] * (frequency[k + 1] / frequency[k])**fraction)
 
 
 # REPLICA AND DETECTOR DECKS
@@ -302,11 +346,19 @@ def measure(workdir, temp=None, corner=None):
     folder.mkdir(parents=True, exist_ok=True)
     header = spicerun.header_at(corner, folder, temp)
     cpu = {}
-    for name in ("dc", "quant", "replica", "detector"):
+    for name in ("dc", "quant", "replica", "detector", "noise"):
         cpu[name] = spicerun.run(deck(name, corner, header), folder, name)
     parameters = read_parameters(folder, corner.netlist, corner.vdd)
     parameters["cpu_s"] = cpu
     return parameters
+
+
+def noise_density(workdir, corner):
+    """vnoise alone, from the noise deck at the corner that signoff gives the bench."""
+    folder = Path(workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    spicerun.run(deck("noise", corner, corner.header), folder, "noise")
+    return input_noise(folder / "noise.txt")
 
 
 def read_parameters(folder, netlist, vdd):
@@ -316,10 +368,11 @@ def read_parameters(folder, netlist, vdd):
     parameters.update(dc_parameters(folder, netlist))
     time, wave = invariants.read_wrdata(folder / "quant.txt", QUANT_NAMES)
     parameters["thresholds"] = thresholds(time, wave, vdd)
-    parameters["delay"] = loop_delay(time, wave, vdd)
+    parameters["delay_rise"], parameters["delay_fall"] = loop_delays(time, wave, vdd)
     time, wave = invariants.read_wrdata(folder / "replica.txt", REPLICA_NAMES)
     parameters["tau_rep"] = replica_taus(time, wave, vdd, parameters["vrefp"])
     parameters["vth"] = detector_threshold(folder / "detector.txt", vdd)
+    parameters["vnoise"] = input_noise(folder / "noise.txt")
     check(parameters)
     return parameters
 

@@ -15,9 +15,12 @@ Parameters are SI and describe one side of each differential pair unless said:
     a0          loaded DC gain of op-amp 1 and op-amp 2, V/V (2)
     gbw         loaded gain-bandwidth of op-amp 1 and op-amp 2, Hz (2)
     thresholds  flash thresholds at v2p - v2n, ascending, offsets included, V (7)
-    delay       quantizer sampling edge to the DAC outputs' half swing, s
+    delay_rise  quantizer sampling edge to the half swing of a DAC unit going high, s
+    delay_fall  the same for a unit going low, s
     tau_rep     replica R_rep*C_rep at each code, node parasitics included, s (16)
     vth         detector threshold at the replica node with its offset, V
+    vnoise      input-referred noise of int1 and the DAC, white in band, V/sqrt(Hz)
+                differential (0 leaves the model noiseless)
 
 The input is differential (vinp - vinn) and reaches each side through the bench's 50 ohm.
 Full scale is +-0.5 V differential, so -3 dBFS is 0.3536 V of amplitude.
@@ -52,10 +55,11 @@ CHARGE_CYCLES = 12  # calsar's release-to-read time
 SCHEMA = {  # name: count, in the order of the parameter file that the model reads
     "ts": 1, "vrefp": 1, "vrefn": 1, "vcm": 1, "rin": 1, "rg": 1,
     "ru1": UNITS, "c1": CODES, "r2": 1, "rz": 1, "ru2": UNITS, "c2": CODES,
-    "a0": 2, "gbw": 2, "thresholds": UNITS, "delay": 1, "tau_rep": CODES, "vth": 1,
+    "a0": 2, "gbw": 2, "thresholds": UNITS, "delay_rise": 1, "delay_fall": 1,
+    "tau_rep": CODES, "vth": 1, "vnoise": 1,
 }
 POSITIVE = ("ts", "rin", "rg", "ru1", "c1", "r2", "rz", "ru2", "c2", "a0", "gbw",
-            "delay", "tau_rep", "vth")
+            "delay_rise", "delay_fall", "tau_rep", "vth")
 
 
 class ParameterError(ValueError):
@@ -75,7 +79,8 @@ def bank(nominal=loop.CNOM):
 
 
 def nominal_params():
-    """Design values: the loop's elements, ideal flash and DAC, the replica as designed."""
+    """Design values: the loop's elements, ideal flash and DAC, the replica as designed, and
+    no circuit noise."""
     elements = loop.design_elements()
     ts, vrefp, vrefn, vth = loop.TS, 1.15, 0.65, 0.9
     c1 = bank(elements.c1)
@@ -96,8 +101,8 @@ def nominal_params():
         "r2": elements.r2, "rz": elements.rz,
         "ru2": [elements.ru2] * UNITS, "c2": c2,
         "a0": [OPAMP_GAIN, OPAMP_GAIN], "gbw": [OPAMP_GBW, OPAMP_GBW],
-        "thresholds": thresholds, "delay": loop.DELAY * ts,
-        "tau_rep": tau_rep, "vth": vth,
+        "thresholds": thresholds, "delay_rise": loop.DELAY * ts, "delay_fall": loop.DELAY * ts,
+        "tau_rep": tau_rep, "vth": vth, "vnoise": 0.0,
     }
 
 
@@ -128,8 +133,11 @@ def check_params(params):
         raise ParameterError(f"thresholds must ascend: {checked['thresholds']}")
     if not checked["vrefp"][0] > checked["vrefn"][0]:
         raise ParameterError("vrefp must lie above vrefn")
-    if not checked["delay"][0] < checked["ts"][0]:
-        raise ParameterError("the DAC delay must be shorter than a clock period")
+    for name in ("delay_rise", "delay_fall"):
+        if not checked[name][0] < checked["ts"][0]:
+            raise ParameterError(f"{name} must be shorter than a clock period")
+    if checked["vnoise"][0] < 0.0:
+        raise ParameterError("vnoise cannot be negative")
     if not checked["vth"][0] < checked["vrefp"][0]:
         raise ParameterError("the replica never reaches a detector threshold above vrefp")
     return checked
@@ -239,12 +247,19 @@ def jitter_sequence(cycles, jitter_rms, seed):
     return np.random.default_rng(seed).standard_normal(cycles) * jitter_rms
 
 
+def noise_sequence(cycles, seed):
+    """Unit normal samples of the input noise, one a cycle (numpy Generator, seeded); the model
+    scales them by vnoise."""
+    return np.random.default_rng(seed).standard_normal(cycles)
+
+
 def run(params, segments, jitter_rms=0.0, seed=1, workdir=None, code=None,
-        jitter_dt=None, build_dir=BUILD):
+        jitter_dt=None, noise_seed=None, build_dir=BUILD):
     """Calibrate (or force code), then convert the segments from the edge where done rises.
 
     segments: [{"cycles": N, "dc": volts}] or [{"cycles": N, "sine": [volts, hertz]}],
-    differential, one after the other. jitter_dt overrides the seeded sequence.
+    differential, one after the other. jitter_dt overrides the seeded sequence. A parameter set
+    with circuit noise (vnoise above 0) needs noise_seed.
     """
     check_params(params)
     check_segments(segments)
@@ -256,6 +271,12 @@ def run(params, segments, jitter_rms=0.0, seed=1, workdir=None, code=None,
     jitter_dt = np.asarray(jitter_dt, dtype=float)
     if jitter_dt.shape != (total,) or not np.all(np.isfinite(jitter_dt)):
         raise ValueError(f"jitter_dt must hold {total} finite values")
+    if params["vnoise"] > 0.0:
+        if noise_seed is None:
+            raise ValueError("the parameters carry circuit noise, so the run needs a noise seed")
+        noise_unit = noise_sequence(total, noise_seed)
+    else:
+        noise_unit = np.zeros(total)
     if not (Path(build_dir) / TOP).is_file():
         raise FileNotFoundError(f"{Path(build_dir) / TOP} is not built; run make model-build")
 
@@ -266,15 +287,17 @@ def run(params, segments, jitter_rms=0.0, seed=1, workdir=None, code=None,
     write_parameter_file(params, parameter_file)
     try:
         return simulate(parameter_file, segments, jitter_dt, code, seed, folder, build_dir,
-                        ts=float(params["ts"]))
+                        ts=float(params["ts"]), noise_unit=noise_unit)
     finally:
         if not keep:
             shutil.rmtree(folder, ignore_errors=True)
 
 
 def simulate(parameter_file, segments, jitter_dt, code, seed, workdir, build_dir=BUILD,
-             ts=loop.TS):
+             ts=loop.TS, noise_unit=None):
     """One run of the built model on a parameter file as the model reads it."""
+    if noise_unit is None:
+        noise_unit = np.zeros(len(jitter_dt))
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     output = workdir / "record.npz"
@@ -283,7 +306,8 @@ def simulate(parameter_file, segments, jitter_dt, code, seed, workdir, build_dir
     job = workdir / "job.json"
     job.write_text(json.dumps({
         "ts": ts, "segments": segments, "code": None if code is None else int(code),
-        "jitter_dt": np.asarray(jitter_dt, float).tolist(), "output": str(output)}))
+        "jitter_dt": np.asarray(jitter_dt, float).tolist(),
+        "noise_unit": np.asarray(noise_unit, float).tolist(), "output": str(output)}))
 
     # the runner hands its own sys.path to the simulator's Python as PYTHONPATH
     added = str(ROOT / "model") not in sys.path
@@ -332,11 +356,12 @@ def coherent_frequency(cycles, target=1.9e6, fs=1.0 / loop.TS):
 
 
 def convert_tone(params, cycles, jitter_rms, seed, workdir=None, code=None,
-                 target=1.9e6):
-    """A -3 dBFS coherent tone: SNDR over `cycles` decisions after SETTLE."""
+                 target=1.9e6, noise_seed=None, amplitude=AMPLITUDE):
+    """A coherent tone, -3 dBFS unless given: SNDR over `cycles` decisions after SETTLE."""
     frequency, tone_bin = coherent_frequency(cycles, target, 1.0 / params["ts"])
-    record = run(params, [{"cycles": SETTLE + cycles, "sine": [AMPLITUDE, frequency]}],
-                 jitter_rms=jitter_rms, seed=seed, workdir=workdir, code=code)
+    record = run(params, [{"cycles": SETTLE + cycles, "sine": [amplitude, frequency]}],
+                 jitter_rms=jitter_rms, seed=seed, workdir=workdir, code=code,
+                 noise_seed=noise_seed)
     levels = record.levels()[SETTLE:]
     result = spectrum.analyse(levels, frequency, 1.0 / params["ts"])
     return record, result, frequency, tone_bin

@@ -17,9 +17,10 @@ async def convert(dut):
     job = json.loads(Path(os.environ["KAZRC_MODEL_JOB"]).read_text())
     segments = job["segments"]
     jitter = np.asarray(job["jitter_dt"], dtype=float)
+    noise = np.asarray(job["noise_unit"], dtype=float)
     total = sum(int(segment["cycles"]) for segment in segments)
-    if jitter.size != total:
-        raise ValueError(f"{jitter.size} jitter values for {total} cycles")
+    if jitter.size != total or noise.size != total:
+        raise ValueError(f"{jitter.size} jitter and {noise.size} noise values for {total} cycles")
 
     # RESET
     dut.rst_n.value = 0
@@ -30,6 +31,7 @@ async def convert(dut):
     dut.vin_amplitude.value = 0.0
     dut.vin_frequency.value = 0.0
     dut.jitter_dt.value = 0.0
+    dut.noise_unit.value = 0.0
     period_ps = round(job["ts"] * 1e12)
     cocotb.start_soon(Clock(dut.clk, period_ps, unit="ps").start())
     for _ in range(RESET_CYCLES):
@@ -51,7 +53,8 @@ async def convert(dut):
     # CONVERSION
     # Inputs written after an edge take effect from that edge; the model reads them at the
     # next one. Decision n is taken on the (n+1)-th rising edge after done and read at the
-    # falling edge after it.
+    # falling edge after it. noise[n], written at the n-th falling edge, holds over the cycle
+    # that ends at the next rising edge.
     starts = np.cumsum([0] + [int(segment["cycles"]) for segment in segments])
     codes = np.zeros(total, dtype=np.int64)
     v2 = np.zeros(total)
@@ -61,6 +64,8 @@ async def convert(dut):
             codes[cycle - 1] = bin(int(dut.dout.value)).count("1")
             v2[cycle - 1] = float(dut.v2_sample.value)
             dut.jitter_dt.value = float(jitter[cycle - 1])
+        if cycle < total:
+            dut.noise_unit.value = float(noise[cycle])
         if cycle < total and cycle in starts:
             index = int(np.searchsorted(starts, cycle))
             segment = segments[index]

@@ -11,6 +11,7 @@ module kazrc_model (
   input  real        vin_amplitude,
   input  real        vin_frequency,
   input  real        jitter_dt,
+  input  real        noise_unit,   // unit normal sample of the input noise for this cycle
   output logic [6:0] dout,
   output logic [3:0] code,
   output logic       done,
@@ -21,7 +22,7 @@ module kazrc_model (
   localparam int CODES = 16;
 
   // PARAMETERS
-  real ts, vrefp, vrefn, vcm, rin, rg, r2, rz, delay, vth;
+  real ts, vrefp, vrefn, vcm, rin, rg, r2, rz, delay_rise, delay_fall, vth, vnoise;
   real ru1 [UNITS];
   real ru2 [UNITS];
   real thresholds [UNITS];
@@ -72,11 +73,13 @@ module kazrc_model (
     read_line("a0", 2);          for (int j = 0; j < 2; j++) a0[j] = values[j];
     read_line("gbw", 2);         for (int j = 0; j < 2; j++) gbw[j] = values[j];
     read_line("thresholds", UNITS); for (int j = 0; j < UNITS; j++) thresholds[j] = values[j];
-    read_line("delay", 1);       delay = values[0];
+    read_line("delay_rise", 1);  delay_rise = values[0];
+    read_line("delay_fall", 1);  delay_fall = values[0];
     read_line("tau_rep", CODES); for (int j = 0; j < CODES; j++) tau_rep[j] = values[j];
     read_line("vth", 1);         vth = values[0];
+    read_line("vnoise", 1);      vnoise = values[0];
     if ($fscanf(file, "%s", rest) == 1)
-      $fatal(1, "parameter file %s: unexpected '%s' after vth", path, rest);
+      $fatal(1, "parameter file %s: unexpected '%s' after vnoise", path, rest);
     $fclose(file);
   end
 
@@ -101,8 +104,8 @@ module kazrc_model (
   modulator #(.UNITS(UNITS), .CODES(CODES)) u_loop (
     .clk, .hold(!done), .run, .code,
     .ts, .vrefp, .vrefn, .rin, .rg, .ru1, .c1, .r2, .rz, .ru2, .c2, .a0, .gbw,
-    .thresholds, .delay,
-    .segment, .vin_dc, .vin_amplitude, .vin_frequency, .jitter_dt,
+    .thresholds, .delay_rise, .delay_fall, .vnoise,
+    .segment, .vin_dc, .vin_amplitude, .vin_frequency, .jitter_dt, .noise_unit,
     .dout, .v2_sample
   );
 

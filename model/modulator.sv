@@ -26,7 +26,9 @@ module modulator #(
   input  real              a0 [2],
   input  real              gbw [2],
   input  real              thresholds [UNITS],
-  input  real              delay,
+  input  real              delay_rise,     // sampling edge to a unit going high
+  input  real              delay_fall,     // sampling edge to a unit going low
+  input  real              vnoise,         // input-referred noise density, V/sqrt(Hz)
 
   // INPUT, differential
   input  int               segment,        // a new value starts a segment at the last edge
@@ -34,6 +36,7 @@ module modulator #(
   input  real              vin_amplitude,
   input  real              vin_frequency,
   input  real              jitter_dt,      // how early the DAC edge of the last decision comes, s
+  input  real              noise_unit,     // unit normal sample of the input noise of this cycle
 
   output logic [UNITS-1:0] dout,
   output real              v2_sample
@@ -49,8 +52,10 @@ module modulator #(
   typedef real matrix_t [N][N];
   typedef real vector_t [N];
 
-  matrix_t to_edge, after_edge;  // exact steps over [0, delay] and [delay, ts]
+  matrix_t to_first, between, after_second;  // exact steps between the cycle's two DAC edges
   vector_t x;
+  logic    rise_first;  // units going high move at the first DAC edge
+  real     first_edge, second_edge;
 
   logic       built;
   logic [3:0] built_code;
@@ -190,13 +195,19 @@ module modulator #(
     state = next;
   endfunction
 
+  // Units going high move delay_rise after the sampling edge and units going low delay_fall
+  // after it, so a cycle is stepped over [0, first], [first, second] and [second, ts].
   task automatic build;
     matrix_t m;
-    if (!(delay > 0.0 && delay < ts))
-      $fatal(1, "modulator: DAC delay %g s lies outside (0, %g) s", delay, ts);
+    if (!(delay_rise > 0.0 && delay_rise < ts && delay_fall > 0.0 && delay_fall < ts))
+      $fatal(1, "modulator: DAC delays %g and %g s lie outside (0, %g) s", delay_rise, delay_fall, ts);
+    rise_first  = delay_rise <= delay_fall;
+    first_edge  = rise_first ? delay_rise : delay_fall;
+    second_edge = rise_first ? delay_fall : delay_rise;
     loop_matrix(2.0 * PI * vin_frequency, m);
-    exponential(m, delay, to_edge);
-    exponential(m, ts - delay, after_edge);
+    exponential(m, first_edge, to_first);
+    exponential(m, second_edge - first_edge, between);
+    exponential(m, ts - second_edge, after_second);
     x[I1]           = dac_current(ru1, units);
     x[I2]           = dac_current(ru2, units);
     built           = 1'b1;
@@ -205,14 +216,17 @@ module modulator #(
   endtask
 
   // DAC EDGE
-  // An edge that comes dT early lets the new currents flow dT longer, a charge of
-  // (i(n) - i(n-1))*dT. Node 1 puts it on C1. Node 2 has no capacitance, so the charge
-  // passes through it as an impulse of area q/G2: Rz carries its share onto C2 and
-  // op-amp 2 integrates it.
-  task automatic dac_edge;
+  // The units going one way take their new states. An edge that comes dT early lets the new
+  // currents flow dT longer, a charge of (i(n) - i(n-1))*dT. Node 1 puts it on C1. Node 2 has
+  // no capacitance, so the charge passes through it as an impulse of area q/G2: Rz carries
+  // its share onto C2 and op-amp 2 integrates it.
+  task automatic dac_edge(input logic going_high);
     real next_i1, next_i2, q1, q2, g2;
-    next_i1 = dac_current(ru1, next_units);
-    next_i2 = dac_current(ru2, next_units);
+    logic [UNITS-1:0] moving, after;
+    moving  = going_high ? next_units & ~units : units & ~next_units;
+    after   = units ^ moving;
+    next_i1 = dac_current(ru1, after);
+    next_i2 = dac_current(ru2, after);
     g2      = node2_conductance();
     q1      = (next_i1 - x[I1]) * jitter_dt;
     q2      = (next_i2 - x[I2]) * jitter_dt;
@@ -222,19 +236,20 @@ module modulator #(
     x[V2]  += pole(1) * a0[1] * q2 / g2;
     x[I1]   = next_i1;
     x[I2]   = next_i2;
-    units   = next_units;
+    units   = after;
   endtask
 
   // CYCLE
   // Each rising edge first carries the state over the cycle that has just ended, with the
-  // conditions that held in it, then the flash samples v2.
+  // conditions that held in it, then the flash samples v2. The input noise is held over the
+  // cycle at vnoise*sqrt(fs/2) rms, which puts a one-sided density of vnoise^2 in band.
   always @(posedge clk) begin
     if (segment != last_segment) begin
       last_segment = segment;
       x[US]  = 0.0;
       x[UC]  = vin_amplitude;
-      x[UDC] = vin_dc;
     end
+    x[UDC] = vin_dc + vnoise * $sqrt(0.5 / ts) * noise_unit;
 
     if (hold) begin
       x[VC1] = 0.0;
@@ -244,10 +259,13 @@ module modulator #(
     end else begin
       if (!built || code != built_code || vin_frequency != built_frequency)
         build();
-      step(to_edge, x);
+      step(to_first, x);
       if (dac_pending)
-        dac_edge();
-      step(after_edge, x);
+        dac_edge(rise_first);
+      step(between, x);
+      if (dac_pending)
+        dac_edge(!rise_first);
+      step(after_second, x);
     end
     dac_pending = 1'b0;
 

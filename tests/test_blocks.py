@@ -98,9 +98,11 @@ def test_unit_weights_with_the_states_swapped_raise():
 TRUE_THRESHOLDS = [-0.43, -0.27, -0.15, 0.004, 0.14, 0.29, 0.41]
 
 
-def quantizer_record(levels=TRUE_THRESHOLDS, delay=6.6e-9, cycles=73, ramp=(-0.54, 0.54), ramp_cycles=65):
+def quantizer_record(levels=TRUE_THRESHOLDS, delay=6.6e-9, cycles=73, ramp=(-0.54, 0.54), ramp_cycles=65,
+                     fall=None):
     """A ramp into ideal comparators whose decisions reach the DAC `delay` after each sampling edge,
-    then a drop of the input back to the bottom."""
+    or `fall` after it for a unit going low, then a drop of the input back to the bottom."""
+    fall = delay if fall is None else fall
     edges = EDGE + TS * np.arange(cycles)
     start, top = 50e-9, 50e-9 + ramp_cycles * TS
     time = np.arange(0.0, edges[-1] + TS, 10e-12)
@@ -116,7 +118,8 @@ def quantizer_record(levels=TRUE_THRESHOLDS, delay=6.6e-9, cycles=73, ramp=(-0.5
         decisions = np.where(sampled > level, 0.5, -0.5)
         points_t, points_v = [0.0], [-0.5]
         for edge, value in zip(edges, decisions):
-            points_t += [edge + delay - 50e-12, edge + delay + 50e-12]
+            lag = fall if value < points_v[-1] else delay
+            points_t += [edge + lag - 50e-12, edge + lag + 50e-12]
             points_v += [points_v[-1], value]
         wave[f"u{unit}"] = np.interp(time, points_t, points_v)
     return time, wave
@@ -129,11 +132,24 @@ def test_thresholds_are_found_within_half_a_ramp_step():
     assert np.all(np.abs(np.array(found) - TRUE_THRESHOLDS) <= 0.5 * step + 1e-4)
 
 
-def test_loop_delay_is_read_from_the_sampling_edge():
+def test_loop_delays_are_read_from_the_sampling_edge():
     time, wave = quantizer_record(delay=6.6e-9)
-    assert blocks.loop_delay(time, wave, VDD) == pytest.approx(6.6e-9, abs=2e-12)
+    assert blocks.loop_delays(time, wave, VDD) == pytest.approx((6.6e-9, 6.6e-9), abs=2e-12)
     time, wave = quantizer_record(delay=7.1e-9)
-    assert blocks.loop_delay(time, wave, VDD) == pytest.approx(7.1e-9, abs=2e-12)
+    assert blocks.loop_delays(time, wave, VDD) == pytest.approx((7.1e-9, 7.1e-9), abs=2e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(6.70e-9, 6.742e-9), (6.742e-9, 6.70e-9), (6.6e-9, 7.4e-9)])
+def test_rise_and_fall_delays_are_told_apart(rise, fall):
+    time, wave = quantizer_record(delay=rise, fall=fall)
+    assert blocks.loop_delays(time, wave, VDD) == pytest.approx((rise, fall), abs=2e-12)
+
+
+def test_a_unit_that_never_falls_raises():
+    time, wave = quantizer_record()
+    wave["u4"] = np.where(time > 800e-9, 0.5, wave["u4"])
+    with pytest.raises(ValueError):
+        blocks.loop_delays(time, wave, VDD)
 
 
 def test_comparator_that_answers_both_ways_near_its_threshold():
@@ -162,7 +178,10 @@ def test_comparator_that_never_turns_on_raises():
 def test_dac_changing_before_the_falling_edge_raises():
     time, wave = quantizer_record(delay=2e-9)
     with pytest.raises(ValueError):
-        blocks.loop_delay(time, wave, VDD)
+        blocks.loop_delays(time, wave, VDD)
+    time, wave = quantizer_record(fall=2e-9)
+    with pytest.raises(ValueError):
+        blocks.loop_delays(time, wave, VDD)
 
 
 def test_descending_thresholds_raise():
@@ -233,6 +252,63 @@ def test_detector_trials_that_give_no_threshold_raise(tmp_path, text):
         blocks.detector_threshold(write(tmp_path, "d.txt", text), VDD)
 
 
+# NOISE
+
+def noise_files(tmp_path, white=30e-9, corner=40e3, top=2e6, total=None):
+    """A .noise result of density white*sqrt(1 + corner/f) from 1 kHz to `top`."""
+    frequency = np.logspace(3, np.log10(top), 67)
+    density = white * np.sqrt(1.0 + corner / frequency)
+    np.savetxt(tmp_path / "noise_spectrum.txt", np.column_stack([frequency, density]))
+    if total is None:
+        total = white * np.sqrt(2e6 - 1e3 + corner * np.log(2e6 / 1e3))
+    write(tmp_path, "noise.txt", f"inoise_total = {total:.10e}\n")
+    return frequency, density
+
+
+def test_input_noise_keeps_the_band_power(tmp_path):
+    noise_files(tmp_path, white=30e-9, corner=0.0)
+    assert blocks.input_noise(tmp_path / "noise.txt") == pytest.approx(30e-9, rel=1e-6)
+    noise_files(tmp_path, white=30e-9, corner=40e3)
+    # the flicker part adds 40e3*ln(2000) of 2e6 Hz to the power, 15%
+    assert blocks.input_noise(tmp_path / "noise.txt") == pytest.approx(30e-9 * np.sqrt(1.152), rel=1e-3)
+
+
+def test_flicker_corner_is_found(tmp_path):
+    noise_files(tmp_path, corner=40e3)
+    frequency, density = blocks.noise_spectrum(tmp_path / "noise_spectrum.txt")
+    # the floor is read at 2 MHz, where flicker still adds 2%
+    expected = 40e3 / (blocks.FLICKER_EXCESS * (1.0 + 40e3 / 2e6) - 1.0)
+    assert blocks.flicker_corner(frequency, density) == pytest.approx(expected, rel=0.01)
+    noise_files(tmp_path, corner=100.0)
+    frequency, density = blocks.noise_spectrum(tmp_path / "noise_spectrum.txt")
+    assert blocks.flicker_corner(frequency, density) == 1e3
+
+
+@pytest.mark.parametrize("total", [0.0, -4e-5, float("nan")])
+def test_noise_result_that_is_no_noise_raises(tmp_path, total):
+    noise_files(tmp_path, total=total)
+    with pytest.raises(ValueError):
+        blocks.input_noise(tmp_path / "noise.txt")
+
+
+def test_garbled_noise_files_raise(tmp_path):
+    with pytest.raises((ValueError, OSError)):
+        blocks.input_noise(tmp_path / "noise.txt")
+    write(tmp_path, "noise.txt", "onoise_total = 1e-5\n")
+    with pytest.raises(ValueError):
+        blocks.input_noise(tmp_path / "noise.txt")
+    noise_files(tmp_path, top=1e6)
+    with pytest.raises(ValueError):
+        blocks.noise_spectrum(tmp_path / "noise_spectrum.txt")
+    write(tmp_path, "noise_spectrum.txt", "1e3 2e-8\n1e4 abc\n")
+    with pytest.raises(ValueError):
+        blocks.noise_spectrum(tmp_path / "noise_spectrum.txt")
+    frequency = np.logspace(3, np.log10(2e6), 20)
+    rising = 30e-9 * (frequency / 1e3)
+    with pytest.raises(ValueError):
+        blocks.flicker_corner(frequency, rising)
+
+
 # THE WHOLE SET
 
 def parameters():
@@ -240,7 +316,8 @@ def parameters():
               "ru1": [7e4] * 7, "c1": list(1.8e-12 + 1.1e-13 * np.arange(16)), "r2": 5.37e3,
               "rz": 5.16e3, "ru2": [7.1e4] * 7, "c2": list(1.8e-12 + 1.1e-13 * np.arange(16)),
               "a0": [260.0, 445.0], "gbw": [4.1e8, 4.6e8], "thresholds": TRUE_THRESHOLDS,
-              "delay": 6.7e-9, "tau_rep": list(7e-8 + 4.3e-9 * np.arange(16)), "vth": 0.8945}
+              "delay_rise": 6.7e-9, "delay_fall": 6.72e-9, "tau_rep": list(7e-8 + 4.3e-9 * np.arange(16)),
+              "vth": 0.8945, "vnoise": 3.2e-8}
     return values
 
 
@@ -250,7 +327,8 @@ def test_complete_parameters_pass_and_print_one_line_a_value():
     lines = blocks.lines(values)
     assert "rin = 10000" in lines
     assert "thresholds_0 = -0.43" in lines
-    assert len(lines) == 10 + 2 * 7 + 2 * 16 + 2 * 2 + 7 + 16
+    assert "delay_fall = 6.72e-09" in lines
+    assert len(lines) == 12 + 2 * 7 + 2 * 16 + 2 * 2 + 7 + 16
 
 
 @pytest.mark.parametrize("key, value", [("vth", None), ("c1", [1e-12] * 15), ("rin", float("nan")),

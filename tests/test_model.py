@@ -18,7 +18,8 @@ def sampled_run(params, record, amplitude, frequency):
     model's own decisions, from the release of the integrators."""
     alpha1, alpha2 = model.alphas(params, record.code)
     loop_model = loop.LoopModel.from_elements(loop.design_elements()).scaled(alpha1, alpha2)
-    f, g, h, _ = modulator.sampled_system(loop_model, params["delay"] / params["ts"],
+    assert params["delay_rise"] == params["delay_fall"]
+    f, g, h, _ = modulator.sampled_system(loop_model, params["delay_rise"] / params["ts"],
                                           2.0 * np.pi * frequency * params["ts"])
     gain = params["rin"] / (params["rin"] + model.RSOURCE)
     state = np.array([0.0, 0.0, -1.0, 0.0, amplitude / model.FULL_SCALE * gain])
@@ -103,8 +104,8 @@ def test_garbled_parameter_files_fail(tmp_path):
         model.load_params(path)
 
     for name, value in (("c1", [2.45e-12] * 15), ("a0", [316.0, float("nan")]),
-                        ("rin", -10e3), ("thresholds", [0.1] * 7), ("delay", 20e-9),
-                        ("ru2", "71k")):
+                        ("rin", -10e3), ("thresholds", [0.1] * 7), ("delay_rise", 20e-9),
+                        ("delay_fall", 0.0), ("vnoise", -3e-8), ("ru2", "71k")):
         params = model.nominal_params()
         params[name] = value
         path.write_text(json.dumps(params))
@@ -167,7 +168,8 @@ def test_early_edge_is_a_shorter_delay(tmp_path):
     jittered = model.run(params, segments, jitter_dt=np.full(200, early), workdir=tmp_path / "a")
     errors = {}
     for sign in (-1.0, 1.0):
-        shifted = dict(params, delay=params["delay"] + sign * early)
+        shifted = dict(params, delay_rise=params["delay_rise"] + sign * early,
+                       delay_fall=params["delay_fall"] + sign * early)
         record = model.run(shifted, segments, workdir=tmp_path / f"s{sign:+.0f}")
         same = np.flatnonzero(record.codes != jittered.codes)
         stop = same[0] if same.size else 200
@@ -196,3 +198,66 @@ def test_jitter_noise_near_the_closed_form(tmp_path):
     expected = jitter.jitter_noise(200e-12, psi, free.amplitude, frequency)
     measured = noisy.noise_power - free.noise_power
     assert 0.5 < measured / expected < 1.1
+
+
+# RISE AND FALL DELAYS
+
+def test_rise_and_fall_delays_move_their_own_units(tmp_path):
+    # A thermometer code moves its units one way at an edge, so a late rise is, to first order,
+    # the DAC edge of every rising code coming late. The same record driven by that jitter must
+    # follow the split run, and the run with rise and fall swapped must not.
+    params, skew = model.nominal_params(), 20e-12
+    segments = [{"cycles": 200, "sine": [0.3536, 1.9e6]}]
+    middle = params["delay_rise"]
+    split = dict(params, delay_rise=middle + skew, delay_fall=middle - skew)
+    swapped = dict(params, delay_rise=middle - skew, delay_fall=middle + skew)
+    record = model.run(split, segments, workdir=tmp_path / "split")
+    steps = np.diff(np.concatenate([[0], record.codes]))
+    early = np.where(steps > 0, -skew, np.where(steps < 0, skew, 0.0))
+    assert np.count_nonzero(steps > 0) > 20 and np.count_nonzero(steps < 0) > 20
+    errors = {}
+    for name, other in (("split", split), ("swapped", swapped)):
+        reference = model.run(params, segments, jitter_dt=early, workdir=tmp_path / f"{name}_jitter")
+        compared = model.run(other, segments, workdir=tmp_path / name)
+        differ = np.flatnonzero(compared.codes != reference.codes)
+        stop = differ[0] if differ.size else 200
+        assert stop > 20
+        errors[name] = np.max(np.abs(compared.v2[:stop] - reference.v2[:stop]))
+    assert errors["split"] < 0.1 * errors["swapped"]
+
+
+def test_equal_rise_and_fall_is_one_delay(tmp_path):
+    params = model.nominal_params()
+    segments = [{"cycles": 100, "sine": [0.3536, 1.9e6]}]
+    first = model.run(params, segments, workdir=tmp_path / "a")
+    nudged = dict(params, delay_fall=params["delay_fall"] * (1.0 + 1e-12))
+    second = model.run(nudged, segments, workdir=tmp_path / "b")
+    assert np.array_equal(first.codes, second.codes)
+    assert np.max(np.abs(first.v2 - second.v2)) < 1e-9
+
+
+# INPUT NOISE
+
+def test_noise_sequence_is_seeded():
+    first = model.noise_sequence(4000, 7)
+    assert np.array_equal(first, model.noise_sequence(4000, 7))
+    assert not np.array_equal(first, model.noise_sequence(4000, 8))
+    assert np.std(first) == pytest.approx(1.0, rel=0.05)
+
+
+def test_noisy_parameters_need_a_noise_seed():
+    params = dict(model.nominal_params(), vnoise=3e-8)
+    with pytest.raises(ValueError):
+        model.run(params, [{"cycles": 4, "dc": 0.0}])
+
+
+def test_input_noise_reaches_the_output_at_its_density(tmp_path):
+    # 2 uV/sqrt(Hz) is 2.8 mV rms in 2 MHz, 28 dB over the quantization noise; it reaches the
+    # output through the signal transfer, which in band is the DC gain within 0.1 dB
+    params = model.nominal_params()
+    _, quiet, _, _ = model.convert_tone(params, 16384, 0.0, 21, workdir=tmp_path / "quiet")
+    params["vnoise"] = 2e-6
+    _, noisy, _, _ = model.convert_tone(params, 16384, 0.0, 21, workdir=tmp_path / "noisy",
+                                        noise_seed=22)
+    expected = (params["vnoise"] * model.dc_gain(params) / model.FULL_SCALE)**2 * loop.BAND
+    assert (noisy.noise_power - quiet.noise_power) / expected == pytest.approx(1.0, abs=0.15)
