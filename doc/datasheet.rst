@@ -130,7 +130,7 @@ SNDR against input level
 .. image:: model_level.png
 
 On the model at tt with the circuit's noise (bench dynamic_range, ``signoff sim`` at tt with
-``--samples 0`` on the issue12-noise branch, drawn by ``doc/plots.py level``), SNDR peaks at
+``--samples 0`` on 3ea84b6, drawn by ``doc/plots.py level``), SNDR peaks at
 66.24 dB at −1 dBFS. At 0 dBFS the quantizer overloads and SNDR falls to 61.06 dB. The model
 carries the input-referred noise of int1 and the DAC from the noise block deck, 45.6 µVrms in
 2 MHz at 27 C, and each level is a run of 32768 cycles at bin 779 (1.9019 MHz) with 5 ps of

@@ -167,7 +167,7 @@ Jitter     Model        Prediction  Deviation
 =========  ===========  ==========  =========
 
 The same bench with the circuit noise at tt (vnoise 32.26 nV/√Hz from the noise block deck,
-noise seed 3103; ``signoff sim`` of jitter at tt on the issue12-noise branch) reads 64.15 dB
+noise seed 3103; ``signoff sim`` of jitter at tt on 3ea84b6) reads 64.15 dB
 without jitter, and the prediction takes that run's noise, circuit noise included:
 
 =========  ===========  ==========  =========
@@ -208,7 +208,7 @@ samples of the rows at tt read 62.90 to 64.94 dB with 5 ps and 62.57 to 64.50 dB
 the samples at the other three corners were not run here.
 
 With the circuit noise and the split DAC delays (``signoff sim`` of model at tt and ss_hot,
-``--samples 0``, on the issue12-noise branch; noise seeds 4105 and 4120 beside jitter seeds
+``--samples 0``, on 3ea84b6; noise seeds 4105 and 4120 beside jitter seeds
 4005 and 4020):
 
 =========  ==========  ==========  ============  ===========  =============  ==============
@@ -226,7 +226,7 @@ Warm-up (``model_warmup`` at tt, same commits): calibrated at −40 C (code 6) a
 at 125 C, α1 0.920 and α2 0.957, 62.09 dB; calibrated at 125 C (code 5) and converting at
 −40 C, α1 1.050 and α2 1.084, 65.91 dB. The transistor warm-up run found code 7 at −40 C.
 With the circuit noise of the converting temperature (noise seed 4105, ``signoff sim`` of
-model_warmup at tt on the issue12-noise branch) the same runs read 62.51 dB (code 6) and
+model_warmup at tt on 3ea84b6) the same runs read 62.51 dB (code 6) and
 64.84 dB (code 5).
 
 Planted fault
