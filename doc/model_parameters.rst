@@ -96,6 +96,11 @@ error_pct_fs (at most 1) 0.028    0.028    0.042    0.014
 capacitor code           6        15       0        12
 ======================== ======== ======== ======== ========
 
+With the circuit noise in the model (noise seed 5105) and the split DAC delays, ``signoff sim``
+of agree at tt on 0c7c59b read 0.063% (model −0.49540, −0.00000 and 0.29757 against the
+transistors' −0.49602, 0.00007 and 0.29757, code 6). The transient carries no device noise,
+so the model's noise now stands on one side only.
+
 The first cut of the bench took the sinc2 at ratio 128 (255 taps, 889 cycles a corner). It read
 0.024 to 0.038% at the four corners (``signoff sim`` on 6bf7d2c and 8f71563) and cost 65 CPU
 minutes in the clean-clone CI run of d0cd526, which took the whole CI over its budget, so the
