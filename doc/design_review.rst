@@ -345,9 +345,26 @@ says so and the part stands in ``signoff/pending``.
        carry about four times the current), 3.7 to 11.8 µA over the corners, under 1% of the
        noise power. Noise reads 50.97 / 47.58 / 54.22 / 47.30 µVrms at tt, ss_cold, ss_hot,
        ff_hot (54.30 / 50.85 / 56.69 / 51.75 before), and pm_int1, startup, cal and
-       cal_hot_low_rc hold. The DAC's rise and fall delays in the model are TR10's companion.
+       cal_hot_low_rc hold. The quantizer block deck reads a rise and a fall delay of the
+       DAC, and the model moves each unit at its own delay with exact stepping between the
+       two edges: rise minus fall −23.8 ps at tt and −5.7 ps at ss_hot.
      - headroom at every corner; ``crossing_tail_headroom`` in ``signoff/pending``;
        ``tests/test_rcmeas.py`` for the schematic readout; noise, startup, cal and loop2
        (``signoff sim`` at 3d75e6d, int1 extracted) and ``signoff run signoff/int1.toml``;
        ``tests/faults/opamp_bleed_weak.patch`` (four 2/0.25 in series) fails startup at every
-       corner.
+       corner; the model bench at tt and ss_hot (``signoff sim`` at 3ea84b6) for the delays,
+       with ``tests/test_blocks.py`` and ``tests/test_model.py``.
+   * - TR10
+     - moderate
+     - The model had no thermal noise, so the datasheet showed a dead zone below −50 dBFS
+       (−0.7 dB at −60 dBFS) that the circuit's own noise would dither, and a 100 dB op-amp
+       figure beside it named no run.
+     - A .noise block deck of int1 and the DAC, run through the corner's header and netlist,
+       gives the model its input-referred noise (white at the in-band level, flicker corner
+       printed), added from named seeds: 45.6 µV in 2 MHz at tt, 56.7 µV at ss_hot. The
+       model reads 63.16 dB at tt and 63.77 dB at ss_hot. The dynamic range on the model at
+       tt, from SNDR = 0 dB (−67.9 dBFS) to the peak (66.24 dB at −1 dBFS), is 66.93 dB
+       against 63; four seed pairs give 65.9 to 68.4 dB, and the curve stays uneven below
+       −60 dBFS. The dead-zone and 100 dB claims are gone.
+     - dynamic_range (``signoff sim`` at 3ea84b6); ``tests/test_dynamic_range.py``;
+       ``doc/model_level.png``.
