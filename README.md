@@ -88,7 +88,8 @@ at the same corner and sample; agreement compares the model with the transistors
 and flow rows are calsar's. Each row is judged at the corners of
 the specification's limits: tt (1.8 V, 27 C), ss_cold (1.71 V, −40 C, low R and C), ss_hot
 (1.71 V, 125 C, high R and C) and ff_hot (1.89 V, 125 C, low R and C). A transient carries no
-device noise.
+device noise; the model carries int1's and the DAC's input-referred noise from a .noise block
+deck at the same corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -155,12 +156,16 @@ to int1's RC at code 6 is 0.13% real. Without the over-count, rc_cal reads 0.81 
 
 The real-number model (`doc/model.rst`) is kazrc in SystemVerilog under Verilator, driven by
 cocotb: the two integrators with their op-amps' gain and bandwidth, the resonator, the direct
-path through Rz, the DAC delay, seven thresholds, seven DAC units of each integrator and the
-calibration by calsar itself on a real-number replica. It steps the loop exactly between clock
-edges. The model bench takes its parameters from four small block decks that it simulates at
-the corner and mismatch sample signoff gives (`kazrc/blocks.py`, `doc/model_parameters.rst`),
-lets the model calibrate, and converts a −3 dBFS tone for 16384 cycles after 1024 cycles of
-settling (bin 389, 1.8994 MHz), once with 5 ps and once with 20 ps of rms jitter. The jitter
+path through Rz, the DAC's rise and fall delays, seven thresholds, seven DAC units of each
+integrator, the input-referred noise of int1 and the DAC, and the calibration by calsar itself
+on a real-number replica. It steps the loop exactly between clock and DAC edges. The model
+bench takes its parameters from five small block decks that it simulates at the corner and
+mismatch sample signoff gives, one of them a .noise deck of int1 and the DAC
+(`kazrc/blocks.py`, `doc/model_parameters.rst`), lets the model calibrate, and converts a
+−3 dBFS tone for 16384 cycles after 1024 cycles of settling (bin 389, 1.8994 MHz), once with
+5 ps and once with 20 ps of rms jitter, each with the circuit noise from a named seed. The
+dynamic-range bench sweeps the level from −80 to 0 dBFS on the model at tt (21 levels of
+32768 cycles at bin 779) and prints the range from SNDR = 0 dB to the peak. The jitter
 bench holds the nominal model against the closed form over 50 to 200 ps (32768 cycles, bin
 779). The agreement bench runs the whole IP on transistors once a corner, calibrating and then
 converting −0.5, 0 and +0.3 of full scale in turn, and the model on the same inputs at the
