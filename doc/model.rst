@@ -232,11 +232,14 @@ model_warmup at tt on 3ea84b6) the same runs read 62.51 dB (code 6) and
 Planted fault
 -------------
 
-``tests/faults/int1_dac_unit_shorted.patch`` shorts one of the seven units of the dn3
-column in int1's layout. The block decks then read ru1[3] as 65.2 kΩ against 70.6 kΩ, and
-the model's SNDR (sample 0) falls to 57.43 dB at tt, 57.02 dB at ss_cold, 57.04 dB at
-ss_hot and 56.86 dB at ff_hot (ss_hot on the block decks of 8f71563, the others on those of
-9ae270b). LVS of int1 fails on the same slip.
+``tests/faults/int1_dac_unit_shorted.patch`` leaves one of the seven units of the dn3
+column out, in int1's schematic and layout alike, so LVS matches and only the model can see
+it. The block decks then read ru1[3] as 65.2 kΩ against 70.6 kΩ. The fault is aimed at the
+project row sndr_nominal_tt, one model run at tt with nominal devices, which reads 57.26 dB
+with it (with the circuit noise, ``signoff sim`` on a copy of 51f62c3 with the patch). When it
+shorted the unit in the layout alone, the model's SNDR (sample 0) fell to 57.43 dB at tt,
+57.02 dB at ss_cold, 57.04 dB at ss_hot and 56.86 dB at ff_hot (ss_hot on the block decks
+of 8f71563, the others on those of 9ae270b).
 
 We found the size of slip that shows on nominal values first (16384 cycles, two seeds).
 Element 3's resistance 4.8% high, which is one side of it drawn 10% long, leaves 60.2 dB;
