@@ -255,13 +255,15 @@ CPU time on this machine, one thread:
 - the Verilator build, 27 s;
 - a model run of 17408 decisions with calibration, 1.3 to 1.6 s of simulator and cocotb,
   and 2.8 s for 66560 decisions;
-- the model bench at one corner and sample, 62 to 70 s, of which the block decks take 53
-  to 60 s; the noise deck adds 0.7 to 1.0 s and the noise samples about 0.3 s to the two
-  model runs;
+- the model bench at one corner and sample, 62 to 70 s, of which the block decks took 53
+  to 60 s with the flash ramp at 8.3 mV a cycle; at 16.6 mV a cycle the quant deck takes
+  17.3 s in place of 34.5 s at tt (one core each, on 0e903e1); the noise deck adds 0.7 to
+  1.0 s and the noise samples about 0.3 s to the two model runs;
 - the dynamic-range bench, 116 s at tt: 59 s of block decks and 57 s for 21 model runs of
   33792 decisions;
 - the warm-up bench, 124 s, most of it two sets of block decks;
 - the jitter bench, 17 s.
 
-In CI the model bench runs 20 times (four corners, five samples) and the planted fault reruns
-all 20, about 22 CPU minutes each; the warm-up and jitter benches add about 2.5 minutes.
+In CI the model bench runs 21 times (four corners, five samples, and the nominal run at tt
+of sndr_nominal_tt) and the planted fault reruns that one run; the warm-up, jitter and
+dynamic-range benches add about 4.5 minutes.
