@@ -257,7 +257,7 @@ CPU time on this machine, one thread:
   and 2.8 s for 66560 decisions;
 - the model bench at one corner and sample, 62 to 70 s, of which the block decks took 53
   to 60 s with the flash ramp at 8.3 mV a cycle; at 16.6 mV a cycle the quant deck takes
-  17.3 s in place of 34.5 s at tt (one core each, on 0e903e1); the noise deck adds 0.7 to
+  17.3 s in place of 34.5 s at tt (one core each, the decks of dff6bda and c9e9dbe); the noise deck adds 0.7 to
   1.0 s and the noise samples about 0.3 s to the two model runs;
 - the dynamic-range bench, 116 s at tt: 59 s of block decks and 57 s for 21 model runs of
   33792 decisions;
