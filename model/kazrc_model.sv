@@ -11,9 +11,12 @@ module kazrc_model (
   input  real        vin_amplitude,
   input  real        vin_frequency,
   input  real        jitter_dt,
+  input  logic       open_loop,    // flash decides forced_count, whatever v2 is
+  input  logic [2:0] forced_count,
   output logic [6:0] dout,
   output logic [3:0] code,
   output logic       done,
+  output real        v1_sample,
   output real        v2_sample
 );
 
@@ -96,14 +99,24 @@ module kazrc_model (
     .clk, .arm, .read, .tau, .vrefp, .vth, .det
   );
 
+  // OPEN LOOP
+  // The dynamics bench breaks the loop at the flash by moving each threshold 1 kV below or
+  // above v2, so that exactly the first forced_count units decide high.
+  real flash_thresholds [UNITS];
+
+  for (genvar j = 0; j < UNITS; j++) begin : g_flash
+    assign flash_thresholds[j] = !open_loop ? thresholds[j]
+                               : (j < forced_count ? -1.0e3 : 1.0e3);
+  end
+
   // LOOP
   // The integrator resets open when done rises, as on the chip.
   modulator #(.UNITS(UNITS), .CODES(CODES)) u_loop (
     .clk, .hold(!done), .run, .code,
     .ts, .vrefp, .vrefn, .rin, .rg, .ru1, .c1, .r2, .rz, .ru2, .c2, .a0, .gbw,
-    .thresholds, .delay,
+    .thresholds(flash_thresholds), .delay,
     .segment, .vin_dc, .vin_amplitude, .vin_frequency, .jitter_dt,
-    .dout, .v2_sample
+    .dout, .v1_sample, .v2_sample
   );
 
 endmodule

@@ -36,6 +36,7 @@ module modulator #(
   input  real              jitter_dt,      // how early the DAC edge of the last decision comes, s
 
   output logic [UNITS-1:0] dout,
+  output real              v1_sample,
   output real              v2_sample
 );
 
@@ -64,6 +65,7 @@ module modulator #(
     last_segment = 0;
     dac_pending  = 1'b0;
     dout         = '0;
+    v1_sample    = 0.0;
     v2_sample    = 0.0;
     units        = '0;  // the DAC latches power up at code 0, every unit low
     next_units   = '0;
@@ -257,6 +259,7 @@ module modulator #(
         next_units[j] = x[V2] > thresholds[j];
       dac_pending = 1'b1;
       dout       <= next_units;
+      v1_sample  <= x[V1];
       v2_sample  <= x[V2];
     end
   end
