@@ -60,6 +60,12 @@ DAC edge of decision   ``delay`` after that edge, early by dT(n) (see Jitter)
 ``run(..., code=N)`` forces the banks to code N after the same calibration sequence, and the
 record then carries N.
 
+The top also has an open-loop mode for the dynamics bench (``kazrc/dynamics.py``). With
+``open_loop`` high, every flash threshold is moved 1 kV below or above v2, so exactly the first
+``forced_count`` units decide high at each edge, and the loop runs from a given code sequence
+instead of its own decisions. ``v1_sample`` beside ``v2_sample`` gives op-amp 1's output at
+each decision. ``model/dynamics_bench.py`` drives this mode.
+
 Jitter
 ------
 

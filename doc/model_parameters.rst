@@ -125,6 +125,84 @@ worst threshold error (mV)       11.1      5.8       10.7      5.6
 vth (V)                          0.8945    0.8923    0.8989    0.8993
 ================================ ========= ========= ========= =========
 
+Dynamics bench
+--------------
+
+The agreement bench sees only the DC transfer, so the dynamics bench (``dynamics``, a command
+bench in ``benches/dynamics.py`` and ``kazrc/dynamics.py``) holds the model's v1 and v2
+against the transistors with the loop broken at the flash. The deck contains int1 as signoff
+gives it, int2, the DAC with its latches, the clock buffer, the bias and the ladder for vcm.
+There is no flash and no calsar. A 50 fF capacitor on clkq stands for the comparators' clock
+gates, and the banks are held at a fixed code.
+
+The code is the one whose Rin·C1 from the dc block deck lies nearest the design's 24.5 ns.
+The dc and quant block decks run at the same corner and give the model its parameters. The
+replica and detector decks are not run, because the code is forced and calibration moves no
+figure. The quant deck's clkq edges also give the clock buffer's lag behind the source, which
+places the input's step and the tone's start on the model's edges.
+
+The latch data come from a fixed thermometer code sequence. It is the design's own sampled
+loop (``kazrc/modulator.py``) converting the same input, with seeded dither of 0.1 FS rms at
+its quantizer (seed 1203), so the integrators stay within their swing when driven open loop.
+The sequence has 128 decisions, and every count from 0 to 7 occurs.
+
+=================== =====================================================================
+Event               Deck and model
+=================== =====================================================================
+reset               integrators held, every DAC unit low, input at −FS (no net current)
+edge R              resets open, input still at −FS (the model's edge where done rises)
+edge R + 1          input steps to the −3 dBFS tone at 1.9 MHz, zero phase
+edge R + 1 + k      v1 and v2 sampled on clkq; decision k taken, on the DAC ``delay`` later
+=================== =====================================================================
+
+The lead cycle at −FS is there because the DAC holds every unit low until its first decision.
+With the tone starting at the release, v2 rose to 1.25 V differential before the first DAC
+edge and op-amp 2 left its swing (v2n at 0.28 V at tt), which the model cannot follow.
+
+Full scale for both v1 and v2 is the reference span, 0.5 V differential. The figure
+``error_pct_fs`` is the largest difference between model and transistors, in either sign, over
+the 128 sampling edges for v1 and for v2, in percent of that. Open loop, an error of v1 is integrated into v2 and rings in
+the resonator, so the v2 figure is five to eight times the v1 figure.
+
+Dynamics results
+----------------
+
+From ``signoff sim signoff/kazrc.toml dynamics --samples 0`` at each corner, int1 extracted
+and every other block as its schematic, with the model's parameters from the block decks of
+the same run. The three changes of finding TR3 are model-only reruns on the same transistor
+samples (``tests/dynamics_changes.py``).
+
+=========================================== ======= ======= ======= =======
+Figure (% of 0.5 V)                         tt      ss_cold ss_hot  ff_hot
+=========================================== ======= ======= ======= =======
+v1, model as built                          5.34    3.23    8.13    3.79
+v2, model as built                          36.81   17.63   66.02   20.40
+error_pct_fs, model as built (at most 85)   36.81   17.63   66.02   20.40
+int1's gain 20% high (C1 / 1.2)             147.44  153.39  114.55  137.97
+DAC delay a quarter cycle long              172.01  183.18  126.61  169.93
+DAC delay a quarter cycle short             242.89  211.23  258.21  204.17
+capacitor code                              5       14      0       11
+loop delay (Ts)                             0.5355  0.5469  0.5450  0.5285
+=========================================== ======= ======= ======= =======
+
+The limit of 85% lies 1.29 times above the model's worst corner (ss_hot) and 1.35 times below
+the lowest of the changed models (int1's gain at ss_hot). The margin is small at ss_hot
+because the model as built misses part of the dynamics. At tt it reads 8.1% (v2) and 0.8%
+(v1) with 0.7 ns added to its delay and C1 3% higher, and at ss_hot 15.5% and 2.7% with
+0.7 ns more, C1 3% lower and C2 3% higher. These are model-only reruns on a grid of 0.3, 0.5
+and 0.7 ns and of ±3%, on the transistor samples of the first deck (0.1 ns steps), so the model's delay reads about 0.7 ns (0.056 Ts) short of what the
+integrators see. The DAC outputs themselves cross 6.64 to 6.67 ns after clkq at tt, within
+50 ps of the quant deck's delay, so the missing time lies between the DAC outputs and the
+summing nodes. Its cause has not been found.
+
+At tt the transistor samples at the deck's 1 ns steps lie within 0.11% (v1) and 0.94% (v2) of
+a run at reltol 1e-4 with 0.1 ns steps, and the model against that tight run reads 5.25% and
+36.20%.
+
+The planted fault ``tests/faults/model_dac_delay_late.patch`` puts the model's DAC edge a
+quarter cycle late. The bench on the patched and rebuilt model read 172.04% at tt (on the
+first deck with 0.1 ns steps) and 126.61% at ss_hot.
+
 Run time
 --------
 
@@ -132,3 +210,7 @@ CPU time of each bench run in the clean-clone CI run of a15b278, as the bench pr
 whole-IP transient 10.2 to 11.6 minutes and the block decks 71 to 97 seconds a corner, with
 four simulations at a time on the 8-core machine; the model takes a few seconds. Three sinc2
 windows of 127 codes set the transient's length.
+
+The dynamics bench takes 27.5 to 33.6 s of CPU a corner for the transistor deck and 20.6 to
+23.9 s for the dc and quant block decks (``signoff sim``, two simulations at a time), and a
+second or two for the model. Its row and its planted fault (eight runs and one model build) add about 8 CPU minutes to CI.
