@@ -1,9 +1,4 @@
-"""Loop dynamics of the model against the transistors, with the loop broken at the flash.
-
-Both integrators, the DAC with its latches and the clock buffer run from a fixed thermometer
-code sequence beside the input tone; the model runs the same codes and input, and v1 and v2
-are compared at every sampling edge.
-"""
+"""Model against transistors with the loop broken at the flash: v1 and v2 at each sampling edge."""
 
 import json
 import sys

@@ -147,8 +147,8 @@ def test_open_loop_model_is_the_sampled_loop(tmp_path):
     counts = dynamics.code_sequence()
     v1, v2 = dynamics.run_model(params, counts, 7, tmp_path)
     expected_v1, expected_v2 = sampled_states(params, counts, 7)
-    assert dynamics.worst_difference(v2, expected_v2) < 0.05
-    assert np.corrcoef(v1, expected_v1)[0, 1] > 0.999
+    assert dynamics.worst_difference(v1, expected_v1) < 0.01
+    assert dynamics.worst_difference(v2, expected_v2) < 0.02
 
 
 def test_quarter_cycle_of_delay_is_seen(tmp_path):
