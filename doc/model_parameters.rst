@@ -195,8 +195,8 @@ integrators see. The DAC outputs themselves cross 6.64 to 6.67 ns after clkq at 
 50 ps of the quant deck's delay, so the missing time lies between the DAC outputs and the
 summing nodes. In a one-off deck at tt, one column of int2's Ru2 (five res_high_po units)
 between an ideal 50 ps step and a 0.9 V source passes half of its current step 0.44 ns after
-the step. The quant deck loads the DAC with lumped resistors and does not see this delay, which
-accounts for most of the missing time.
+the step. The quant deck loads the DAC with lumped resistors and does not see this delay,
+which is most of the 0.5 to 0.7 ns that the grid points to.
 
 At tt the transistor samples at the deck's 1 ns steps lie within 0.11% (v1) and 0.94% (v2) of
 a run at reltol 1e-4 with 0.1 ns steps, and the model against that tight run reads 5.25% and
