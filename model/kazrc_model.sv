@@ -12,9 +12,12 @@ module kazrc_model (
   input  real        vin_frequency,
   input  real        jitter_dt,
   input  real        noise_unit,   // unit normal sample of the input noise for this cycle
+  input  logic       open_loop,    // flash decides forced_count, whatever v2 is
+  input  logic [2:0] forced_count,
   output logic [6:0] dout,
   output logic [3:0] code,
   output logic       done,
+  output real        v1_sample,
   output real        v2_sample
 );
 
@@ -99,14 +102,24 @@ module kazrc_model (
     .clk, .arm, .read, .tau, .vrefp, .vth, .det
   );
 
+  // OPEN LOOP
+  // The dynamics bench breaks the loop at the flash by moving each threshold 1 kV below or
+  // above v2, so that exactly the first forced_count units decide high.
+  real flash_thresholds [UNITS];
+
+  for (genvar j = 0; j < UNITS; j++) begin : g_flash
+    assign flash_thresholds[j] = !open_loop ? thresholds[j]
+                               : (j < forced_count ? -1.0e3 : 1.0e3);
+  end
+
   // LOOP
   // The integrator resets open when done rises, as on the chip.
   modulator #(.UNITS(UNITS), .CODES(CODES)) u_loop (
     .clk, .hold(!done), .run, .code,
     .ts, .vrefp, .vrefn, .rin, .rg, .ru1, .c1, .r2, .rz, .ru2, .c2, .a0, .gbw,
-    .thresholds, .delay_rise, .delay_fall, .vnoise,
+    .thresholds(flash_thresholds), .delay_rise, .delay_fall, .vnoise,
     .segment, .vin_dc, .vin_amplitude, .vin_frequency, .jitter_dt, .noise_unit,
-    .dout, .v2_sample
+    .dout, .v1_sample, .v2_sample
   );
 
 endmodule
