@@ -240,7 +240,9 @@ def block_parameters(folder, corner):
     parameters["thresholds"] = blocks.thresholds(time, wave, corner.vdd)
     parameters["delay_rise"], parameters["delay_fall"] = blocks.loop_delays(time, wave, corner.vdd)
     parameters["ts"] = blocks.TS
-    blocks.check(parameters)
+    # noiseless, so that the row measures the model's dynamics and not its noise
+    parameters["vnoise"] = 0.0
+    model.check_params(parameters)
     return parameters, clock_lag(time, wave, corner.vdd), cpu
 
 
