@@ -249,7 +249,8 @@ says so and the part stands in ``signoff/pending``.
        1.005 to 1.010 at tt with the true wiring, and 0.969 to 0.995 with the extraction's
        over-count (TR2). Centring int1 on the replica with its true wiring, and the
        conversions and warm-up after that change, are still to come.
-     - loop_gain (``signoff sim`` on 292c5e4), in ``signoff/pending`` with its best figure;
+     - loopgain bench (``signoff sim`` on 292c5e4); ``loop_gain`` in ``signoff/pending``
+       with its best figure, whose row comes with the pre-distortion;
        ``tests/test_loopgain.py`` for the readout.
    * - TR2
      - major
@@ -267,10 +268,18 @@ says so and the part stands in ``signoff/pending``.
      - major
      - The DC agreement and the sndr rows pass a wrong model: with int1's gain 20% high, or
        the DAC delay a quarter cycle long or short, agreement and sndr barely move.
-     - Not built yet: a bench that breaks the loop at the quantizer, drives the DAC from a
-       seeded code sequence and holds v1 and v2 of the model against the transistors at
-       every corner, with a planted model fault (the DAC delay a quarter cycle off).
-     - ``model_dynamics`` in ``signoff/pending``.
+     - The dynamics bench breaks the loop at the flash, drives the DAC latches from a seeded
+       code sequence beside −3 dBFS at 1.9 MHz at the code nearest nominal, and holds the
+       model's v1 and v2 (open loop, noiseless) against the transistors at each sampling
+       edge; row model_dynamics at most 85% of 0.5 V. The model reads 35.3, 17.6, 65.6 and
+       22.5% at tt, ss_cold, ss_hot and ff_hot; int1's gain 20% high and the delay a quarter
+       cycle long or short read 114.6 to 258.2%. The model's delay is about 0.5 to 0.7 ns
+       short of what the integrators see, most of it the DAC resistors' own delay (0.44 ns
+       for one Ru2 column at tt), which leaves the ss_hot margin thin.
+     - model_dynamics at every corner (``signoff sim`` on the merge of the rise and fall
+       delays, d0399fc); the three changes by ``tests/dynamics_changes.py`` on the samples
+       of the single-delay model; ``tests/faults/model_dac_delay_late.patch`` fails it
+       (127.0% at ss_hot).
    * - TR4
      - major
      - The start-up bench could not see a latched op-amp: one trajectory, all supplies ramped

@@ -165,7 +165,7 @@ Event               Deck and model
 reset               integrators held, every DAC unit low, input at −FS (no net current)
 edge R              resets open, input still at −FS (the model's edge where done rises)
 edge R + 1          input steps to the −3 dBFS tone at 1.9 MHz, zero phase
-edge R + 1 + k      v1 and v2 sampled on clkq; decision k taken, on the DAC ``delay`` later
+edge R + 1 + k      v1 and v2 sampled on clkq; decision k taken, on the DAC a rise or fall delay later
 =================== =====================================================================
 
 The lead cycle at −FS is there because the DAC holds every unit low until its first decision.
@@ -182,8 +182,12 @@ Dynamics results
 
 From ``signoff sim signoff/kazrc.toml dynamics --samples 0`` at each corner, int1 extracted
 and every other block as its schematic, with the model's parameters from the block decks of
-the same run. The three changes of finding TR3 are model-only reruns on the same transistor
-samples (``tests/dynamics_changes.py``).
+the same run. The table's first rows are from the model with one mean DAC delay (e3367c4's
+deck), and the three changes of finding TR3 are model-only reruns on those transistor
+samples (``tests/dynamics_changes.py``). With the rise and fall delays taken apart (d0399fc),
+the row reads 35.31, 17.59, 65.61 and 22.45% (v1 5.43, 3.24, 8.15 and 3.88%), and the
+planted fault ``tests/faults/model_dac_delay_late.patch``, which moves both edges a quarter
+cycle late, reads 127.04% at ss_hot.
 
 =========================================== ======= ======= ======= =======
 Figure (% of 0.5 V)                         tt      ss_cold ss_hot  ff_hot
