@@ -58,7 +58,7 @@ Coefficients and elements
 ============================  ==========================================
 k0, k1, k2, g                 0.5073, 0.9917, 0.4846, 0.00847
 out-of-band gain              1.75
-NTF zeros                     1.17 MHz, |z| 0.996
+NTF zeros                     1.17 MHz, \|z\| 0.996
 ideal SQNR, −3 dBFS, 2 MHz    65.0 dB (first cut 64.5 dB)
 Rin, C1 (unchanged)           10 kΩ, 2.45 pF nominal
 R2, Rz, R_u2                  5.37 kΩ, 5.16 kΩ, 71.2 kΩ (were 3.78, 4.65, 52.1)

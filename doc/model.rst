@@ -217,12 +217,12 @@ With the circuit noise and the split DAC delays (``signoff sim`` of model at tt 
 ``--samples 0``, on 3ea84b6; noise seeds 4105 and 4120 beside jitter seeds
 4005 and 4020):
 
-=========  ==========  ==========  ============  ===========  =============  ==============
+=========  ==========  ==========  ============  ============  =============  ==============
 Corner     Rise (Ts)   Fall (Ts)   Rise − fall   Noise, 2 MHz  SNDR, 5 ps     SNDR, 20 ps
-=========  ==========  ==========  ============  ===========  =============  ==============
-tt         0.5346      0.5365      −23.8 ps      45.61 µV     63.16 dB       63.30 dB
-ss_hot     0.5448      0.5452      −5.7 ps       56.69 µV     63.77 dB       63.36 dB
-=========  ==========  ==========  ============  ===========  =============  ==============
+=========  ==========  ==========  ============  ============  =============  ==============
+tt         0.5346      0.5365      −23.8 ps      45.61 µV      63.16 dB       63.30 dB
+ss_hot     0.5448      0.5452      −5.7 ps       56.69 µV      63.77 dB       63.36 dB
+=========  ==========  ==========  ============  ============  =============  ==============
 
 The same bench at tt without noise and with one mean delay, on 73e34d2, read 63.90 and
 64.28 dB. The noise figures are the noise row's own at ss_hot (125 C, 56.7 µV) and lower at
