@@ -419,3 +419,27 @@ When Ru2 went from 40 kΩ to 71.2 kΩ with the loop change, the flash bench kept
 at R_u in parallel with the old Ru2 (25.45 kΩ), and its switch-resistance readout used the
 same value. The block decks of the model load the DAC with 35.3 kΩ, which showed it. The
 flash bench now loads each DAC output with 35.3 kΩ.
+
+Model's DAC delay short of the integrators'
+-------------------------------------------
+
+The dynamics bench, which drives the DAC from a fixed code sequence with the loop broken at
+the flash, found the model's v2 35 to 66% of 0.5 V away from the transistors' (worst at
+ss_hot), where a model that only misses a few percent of gain reads under 16%. Model-only
+reruns point to about 0.7 ns more delay (0.056 Ts) than the quant deck measures, and a few
+percent of C1. The DAC outputs cross within 50 ps of the quant deck's delay, so the time is
+lost between the DAC outputs and the summing nodes: a column of Ru2 (five res_high_po units)
+passes half of a current step 0.44 ns after it, which the quant deck's lumped 35.3 kΩ loads
+cannot show. Not fixed yet. The model_dynamics limit (85% of 0.5 V) still fails every change
+of finding TR3 at every corner, with a thin margin at ss_hot. The fix is to measure the delay
+at the summing nodes, through the drawn DAC resistors, in the block decks.
+
+Layout fault hidden from the merged netlist
+-------------------------------------------
+
+int1's netlist for the whole-IP benches is now ``signoff extract``'s with each transistor's
+fingers merged. ``signoff extract`` refuses a layout that LVS fails, so the planted fault that
+shorted a DAC unit in the layout alone could no longer reach the model: ``make layout`` stopped
+before the block decks. The fault now leaves the unit out of the schematic and the layout
+alike, a slip that LVS cannot see and only the model's SNDR can (57.26 dB at tt), and the LVS
+fault of int1's own configuration rebuilds only the GDS.

@@ -165,7 +165,15 @@ mismatch sample signoff gives, one of them a .noise deck of int1 and the DAC
 −3 dBFS tone for 16384 cycles after 1024 cycles of settling (bin 389, 1.8994 MHz), once with
 5 ps and once with 20 ps of rms jitter, each with the circuit noise from a named seed. The
 dynamic-range bench sweeps the level from −80 to 0 dBFS on the model at tt (21 levels of
-32768 cycles at bin 779) and prints the range from SNDR = 0 dB to the peak. The jitter
+32768 cycles at bin 779) and prints the range from SNDR = 0 dB to the peak. The dynamics
+bench breaks the loop at the flash: both integrators (int1 extracted), the DAC with its
+latches, the clock buffer, the bias and the ladder run a seeded 128-decision thermometer code
+sequence beside −3 dBFS at 1.9 MHz, at the code nearest nominal, and the model runs the same
+codes open loop and noiseless with the dc and quant block decks' parameters; v1 and v2 are
+compared at every sampling edge (`doc/model_parameters.rst`). Its limit, 85% of 0.5 V, fails
+the model with int1's gain 20% high or the DAC delay a quarter cycle long or short at every
+corner, and the planted fault `tests/faults/model_dac_delay_late.patch` moves both DAC edges a
+quarter cycle late. The jitter
 bench holds the nominal model against the closed form over 50 to 200 ps (32768 cycles, bin
 779). The agreement bench runs the whole IP on transistors once a corner, calibrating and then
 converting −0.5, 0 and +0.3 of full scale in turn, and the model on the same inputs at the
