@@ -171,7 +171,10 @@ says so and the part stands in ``signoff/pending``.
        With the model, the agreement bench and the flow added, the agreement's transient is
        kept to 505 cycles a corner (sinc2 of ratio 64, one output over 128 cycles).
      - CI CPU minutes in the README: 92 in the clean-clone CI run of a13afd4, inside the
-       150 aim; 219 in the run of a15b278, with the model, agreement and flow, over the 200 set for them (in signoff/pending).
+       150 aim; 219 in the run of a15b278, with the model, agreement and flow, over the 200 set
+       for them; 98.4 in the run of 6ccca69, within 170, after the DAC fault was aimed at one
+       model run, the block decks' flash ramp was halved and int1's extracted fingers were
+       merged.
    * - FC5
      - minor
      - The power bench subtracted the power that vrefn sinks.

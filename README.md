@@ -79,8 +79,9 @@ until then, so the detector's reference is not disturbed by the flash.
 
 ## Results
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of a15b278 on 2026-12-21. int1 runs
-as its extracted layout (capacitance only) wherever it appears, and every other block as its
+Figures from the `signoff run` of `.ci/run` on a clean clone of 6ccca69 on 2026-12-21 (SIGNOFF PASS on
+int1 and on kazrc), except the loop-gain lines, from `signoff sim` on 292c5e4. int1 runs
+as its extracted layout (capacitance only, fingers merged) wherever it appears, and every other block as its
 schematic (xschem netlists with junction areas and estimated wire loads); signoff's own table
 calls the models configuration's figures schematic ones. The rows of the model bench, the
 jitter prediction and the model's warm-up are model figures, with block parameters simulated
@@ -93,20 +94,23 @@ deck at the same corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| conversion_tt, conversion: SNDR, −3 dBFS, 1.9 MHz, 5 ps jitter | ≥ 60 dB | 62.65 | 62.04 | 61.69 | 66.05 | tran |
-| sndr: SNDR on the model, −3 dBFS, 1.9 MHz, 5 ps jitter, worst of 5 samples | ≥ 60 dB | 62.90 | 63.48 | 62.44 | 64.11 | model |
-| sndr_stretch (stretch row) | ≥ 64 dB | 62.90 | 63.48 | 62.44 | 64.11 | model |
-| sndr_jitter20_stretch: as sndr with 20 ps jitter (stretch row) | ≥ 60 dB | 62.57 | 63.02 | 63.04 | 63.21 | model |
-| agreement: model against transistors, sinc2 of 3 DC inputs, % of full scale | ≤ 1 | 0.028 | 0.028 | 0.042 | 0.014 | agree |
-| jitter_prediction: model against the prediction, worst of 50 to 200 ps | ≤ 1.5 dB | 0.91 |  |  |  | jitter (model) |
-| model_warmup_cold_to_hot, model_warmup_hot_to_cold: SNDR on the model (project rows) | ≥ 60 dB | 62.09, 65.91 |  |  |  | model_warmup |
+| conversion_tt, conversion: SNDR, −3 dBFS, 1.9 MHz, 5 ps jitter | ≥ 60 dB | 62.40 | 63.49 | 63.23 | 64.89 | tran |
+| sndr: SNDR on the model, −3 dBFS, 1.9 MHz, 5 ps jitter, circuit noise, worst of 5 samples | ≥ 60 dB | 63.06 | 62.90 | 62.06 | 62.82 | model |
+| sndr_stretch (stretch row) | ≥ 64 dB | 63.06 | 62.90 | 62.06 | 62.82 | model |
+| sndr_jitter20_stretch: as sndr with 20 ps jitter (stretch row) | ≥ 60 dB | 62.87 | 63.03 | 62.10 | 62.93 | model |
+| sndr_nominal_tt: as sndr with nominal devices, one run (project row, the DAC fault's) | ≥ 60 dB | 64.30 |  |  |  | model |
+| agreement: model against transistors, sinc2 of 3 DC inputs, % of full scale | ≤ 1 | 0.042 | 0.063 | 0.028 | 0.070 | agree |
+| model_dynamics: model against transistors, v1 and v2 with the loop broken at the flash, % of 0.5 V (project row) | ≤ 85 | 35.3 | 17.6 | 65.6 | 22.5 | dynamics |
+| jitter_prediction: model against the prediction, worst of 50 to 200 ps | ≤ 1.5 dB | 1.19 |  |  |  | jitter (model) |
+| dynamic_range: from SNDR = 0 dB (−71.1 dBFS) to the peak (66.91 dB at −1 dBFS), model with circuit noise (project row) | ≥ 63 dB | 70.07 |  |  |  | dynamic_range |
+| model_warmup_cold_to_hot, model_warmup_hot_to_cold: SNDR on the model (project rows) | ≥ 60 dB | 62.49, 64.61 |  |  |  | model_warmup |
 | dac_nrz: DAC violations | 0 | 0 | 0 | 0 | 0 | tran |
 | code changes after done, in the conversion (printed) |  | 0 | 0 | 0 | 0 | tran |
-| peak of v2 between samples (printed) |  | 548 mV | 546 mV | 514 mV | 528 mV | tran |
+| peak of v2 between samples (printed) |  | 529 mV | 529 mV | 517 mV | 521 mV | tran |
 | rc_cal: passive RC error after calibration, calibrated instances, int1 with the extraction's 83 fF across C1 (79.8 fF of it Magic's over-count) | ≤ 8% | 2.55% | 3.64% | 3.93% | 4.05% | cal |
 | RC error before calibration, at code 6 (printed) |  | 2.5% | 27.8% | 38.0% | 20.8% | cal |
 | code found / code nearest int1's nominal RC |  | 6 / 5 | 15 / 14 | 0 / 0 | 12 / 11 | cal |
-| rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 3.50% |  |  |  | cal |
+| rc_cal_mismatch: worst of 10 samples at tt | ≤ 8% | 3.06% |  |  |  | cal |
 | cal_cycles | ≤ 128 | 68 | 68 | 68 | 68 | cal |
 | code_frozen: code changes after done | 0 | 0 | 0 | 0 | 0 | cal |
 | cal_repeat: second calibration differs (project row) | 0 | 0 | 0 | 0 | 0 | cal |
@@ -115,33 +119,36 @@ deck at the same corner.
 | unknown levels at calsar's inputs (printed) |  | 0 | 0 | 0 | 0 | cal |
 | off replica plates' spread at a charge's start (printed) |  | 7 mV | 5 mV | 7 mV | 9 mV | cal |
 | cal_monotonic | 1 | 1 | 1 | 1 | 1 | codes |
-| noise, at 125 C, .noise estimate, int1 extracted | ≤ 70 µVrms | 54.3 | 50.9 | 56.7 | 51.8 | noise |
-| pm_int1, codes 0 / 15, int1 extracted | ≥ 55° | 77.2 / 71.1 | 76.4 / 69.9 | 79.9 / 74.3 | 70.2 / 64.1 | loop1 |
-| pm_cmfb1, codes 0 / 15, return ratio, int1 extracted | ≥ 45° | 65.2 / 64.9 | 64.2 / 63.7 | 68.2 / 67.8 | 54.7 / 54.4 | loop1 |
-| pm_int2, codes 0 / 15 | ≥ 55° | 65.4 / 62.7 | 63.5 / 60.7 | 68.4 / 65.8 | 59.7 / 56.9 | loop2 |
-| pm_cmfb2, codes 0 / 15, return ratio | ≥ 45° | 68.4 / 68.2 | 67.6 / 67.4 | 71.9 / 71.7 | 57.8 / 57.6 | loop2 |
+| noise, at 125 C, .noise estimate, int1 extracted | ≤ 70 µVrms | 51.0 | 47.6 | 54.2 | 47.3 | noise |
+| pm_int1, codes 0 / 15, int1 extracted | ≥ 55° | 76.1 / 70.0 | 75.2 / 68.7 | 78.8 / 73.2 | 69.1 / 63.1 | loop1 |
+| pm_cmfb1, codes 0 / 15, return ratio, int1 extracted | ≥ 45° | 64.8 / 64.4 | 63.5 / 63.0 | 67.8 / 67.4 | 54.2 / 53.9 | loop1 |
+| pm_int2, codes 0 / 15 | ≥ 55° | 65.3 / 62.6 | 63.4 / 60.6 | 68.3 / 65.7 | 59.6 / 56.8 | loop2 |
+| pm_cmfb2, codes 0 / 15, return ratio | ≥ 45° | 68.4 / 68.2 | 67.6 / 67.4 | 71.9 / 71.8 | 57.8 / 57.6 | loop2 |
 | opamp_headroom: worst Vds − Vdsat of the op-amps' current sources (project row) | ≥ 0.1 V | 0.146 | 0.116 | 0.119 | 0.121 | headroom |
-| opamp_gbw: loaded GBW, worse op-amp (project row) | ≥ 300 MHz | 411 | 538 | 315 | 486 | headroom |
-| opamp_swing: op-amp 2 output stage at 0.4 V per side (project row) | ≥ 0 V | 0.235 | 0.204 | 0.077 | 0.180 | headroom |
-| opamp_gain: loaded DC gain, worse op-amp (stretch row) | ≥ 50 dB | 48.3 | 48.6 | 47.8 | 45.6 | headroom |
+| opamp_gbw: loaded GBW, worse op-amp (project row) | ≥ 300 MHz | 410 | 537 | 314 | 485 | headroom |
+| opamp_swing: op-amp 2 output stage at 0.4 V per side (project row) | ≥ 0 V | 0.236 | 0.204 | 0.075 | 0.182 | headroom |
+| opamp_gain: loaded DC gain, worse op-amp (stretch row) | ≥ 50 dB | 48.4 | 48.7 | 47.9 | 45.7 | headroom |
 | quant_bubbles, quant_thresholds (project rows) | 0, ≤ 35.7 mV | 0, 18.8 mV | 0, 15.5 mV | 0, 19.6 mV | 0, 21.9 mV | quant |
-| startup: settling after a 1 µs and a 100 µs ramp | ≤ 2 µs | 0.0 | 0.0 | 0.0 | 0.0 | startup |
-| power, converting | ≤ 8 mW | 6.55 mW |  |  |  | power |
+| startup: worst settling of a 1 µs and a 100 µs ramp and a release from outputs held low, vcm from the ladder (and at tt and ss_cold the last two again at 125 C) | ≤ 2 µs | 0.006 | 0.006 | 0.006 | 0.007 | startup |
+| power, converting | ≤ 8 mW | 6.54 mW |  |  |  | power |
 | jitter_psi: ψ eigen against impulse sum | ≤ 0.1% | 2e-14 % |  |  |  | jitter (analysis) |
-| logic_bench: failures of the self-checking bench | 0 | 0 |  |  |  | logic |
+| logic_bench: failures of the self-checking bench, run before done and each trial's arm and read included | 0 | 0 |  |  |  | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 |  |  |  | reset |
+| logic_bench_gates, logic_reset_gates: the same on the flow's routed netlist, listed misses apart (project rows) | 0, 0 | 0, 0 |  |  |  | flow |
 | flow_violations: routing, antenna, DRC and electrical | 0 | 0 |  |  |  | flow |
 | flow_setup, flow_hold: worst slack at the slow and fast corners, 5% derate | ≥ 0 ns | 1.270, 0.170 ns |  |  |  | flow |
+| loop gain: built over ideal loop filter, DAC to v2, 5 to 20 MHz, furthest from 1 (printed by `signoff sim`; pending, its row comes with the pre-distortion) | 0.94 to 1.06 | 0.878 | 0.865 | 0.816 | 0.857 | loopgain |
+| NTF zeros of the built filter (printed by `signoff sim`) | 1.17 MHz | 1.096 | 1.098 | 1.071 | 1.065 | loopgain |
 
 The common-mode margins are Tian return ratios with the CM loop broken between cms and cmg,
 the one point it passes, which int1 and int2 bring out as ports for the level above to join.
 The op-amps' loaded DC gain is printed by the headroom bench against the plan's 50 dB as a
-stretch row; op-amp 1 reads 45.6 dB at ff_hot and stays under it.
+stretch row; op-amp 1 reads 45.7 dB at ff_hot and stays under it.
 
-`doc/spectrum_tt.png` is the output spectrum of the tt record of the tran bench (62.65 dB, the
-record of that run), drawn by `benches/tran_post.py` with `KAZRC_PLOT` set, as `make main` does
-(schematic with int1 extracted, Hann window over the raw record, so the tone's own skirt shows
-beside it).
+`doc/spectrum_tt.png` is the output spectrum of the tt record of the tran bench in that run
+(62.40 dB), drawn by `benches/tran_post.py` with `KAZRC_PLOT` set in the run's folder, as `make
+main` does (schematic with int1 extracted, Hann window over the raw record, so the tone's own
+skirt shows beside it).
 
 rc_cal is the product of int1's extracted input resistor and its bank with the capacitance the
 extraction puts across it (83 fF between each summing node and its output). Only about 3.2 fF of
@@ -150,7 +157,9 @@ MIM, which the kit's MIM model already holds (`tests/test_mim_overcount.py`), so
 to int1's RC at code 6 is 0.13% real. Without the over-count, rc_cal reads 0.81 / 1.47 / 3.93 /
 1.08% (`tool_mim_overcount` in `signoff/pending`).
 
-`signoff/pending` holds two project rows: the op-amp tail's margin at one crossing (below) and the CI's CPU minutes (Run time).
+`signoff/pending` holds three project rows, none under a signoff key: the op-amp tail's margin at
+one crossing (below), Magic's MIM over-count (`tool_mim_overcount`), and the loop gain, whose row
+comes with the pre-distorted element values (`loop_gain`).
 
 ### Model
 
@@ -205,19 +214,21 @@ patches in `tests/cases/` that `tests/test_logic.py` requires the logic bench to
 ### First integrator, extracted
 
 `signoff run signoff/int1.toml` in the same CI run: zero DRC errors in the kit's KLayout deck
-and Magic's rules, LVS match (98 devices and 51 nets after parallel devices are combined), 1684 fF of extracted capacitance (about 428 fF of it Magic's over-count inside the MIMs: 79.8 fF on each C0, 5.9 fF on each bank unit, 35.8 / 9.5 / 4.9 fF on the op-amp's 20 / 10 / 7 µm MIMs), and pm_int1 on the
-extraction:
+and Magic's rules, LVS match (104 devices and 57 nets after parallel devices are combined), 1746
+fF of extracted capacitance (about 428 fF of it Magic's over-count inside the MIMs: 79.8 fF on
+each C0, 5.9 fF on each bank unit, 35.8 / 9.5 / 4.9 fF on the op-amp's 20 / 10 / 7 µm MIMs),
+and pm_int1 on the extraction:
 
 | Code | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0 | 77.2° | 76.4° | 79.9° | 70.2° |
-| 15 | 71.1° | 69.9° | 74.3° | 64.1° |
+| 0 | 76.0° | 75.1° | 78.8° | 69.0° |
+| 15 | 69.9° | 68.6° | 73.2° | 62.9° |
 
 ### Warm-up
 
 On the model, the project rows model_warmup_cold_to_hot and model_warmup_hot_to_cold (bench
 model_warmup, in CI) calibrate with the block parameters at −40 C and convert with those at
-125 C, and the reverse, at tt: 62.09 dB at code 6 and 65.91 dB at code 5 in the CI run above.
+125 C, and the reverse, at tt, with the circuit noise: 62.49 dB at code 6 and 64.61 dB at code 5 in the CI run above.
 On transistors, `make warmup` (outside CI, `benches/warmup.py`, at the tt process, schematic with int1
 extracted, run on 2c99947) calibrates at −40 C and converts at 125 C with that code held, and
 the reverse. Both conversions meet 60 dB. The
@@ -256,49 +267,55 @@ calibration code from 6 to 5.
 
 ### Run time
 
-The `.ci/run` of that clean clone took 79.3 minutes of wall time and 219 CPU minutes (user
-and system time of every process it started, from `/usr/bin/time -v`) on this 8-core machine,
-with signoff running four one-thread simulations at a time (`SIGNOFF_JOBS` in the Makefile).
-That is over the 200 CPU minutes set for CI with the model, the agreement bench and the flow,
-and the miss stands in `signoff/pending`. Minutes of each run, from its deck's or command's file time to its log's; each runs on one
-thread, so with no more runs than cores that is about its CPU time:
+The `.ci/run` of that clean clone took 29.1 minutes of wall time and 98.4 CPU minutes (user and
+system time of every process it started, from `/usr/bin/time -v`, with an empty HOME) on this
+8-core machine, with signoff running four one-thread simulations at a time. `SIGNOFF_JOBS` in
+the Makefile follows `nproc` up to four, so a two-core machine runs two at a time and each run
+keeps a core to itself; the CI was not run on two cores. The planted faults, six of kazrc and
+one of int1, took 4.0 minutes of its wall time. Minutes of each run, from its deck's or
+command's file time to its log's; each runs on one thread, so with no more runs than cores that
+is about its CPU time:
 
 | Configuration | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|
-| kazrc | tran | 4 | 16.92 to 20.04 | 72.1 |
-| kazrc | agree | 4 | 11.66 to 13.02 | 48.8 |
-| kazrc | model | 20 | 1.10 to 1.45 | 25.6 |
-| kazrc | cal | 15 | 1.21 to 1.85 | 23.3 |
-| kazrc | power | 1 | 5.02 to 5.02 | 5.0 |
-| kazrc | quant | 4 | 0.87 to 1.00 | 3.7 |
-| kazrc | model_warmup | 1 | 2.74 to 2.74 | 2.7 |
-| kazrc | flow | 1 | 2.10 to 2.10 | 2.1 |
-| kazrc | startup | 4 | 0.15 to 0.17 | 0.6 |
-| kazrc | codes | 4 | 0.09 to 0.15 | 0.5 |
-| kazrc | jitter | 1 | 0.42 to 0.42 | 0.4 |
-| int1 | loop1 | 8 | 0.02 to 0.04 | 0.2 |
-| kazrc | loop1 | 8 | 0.02 to 0.02 | 0.1 |
-| kazrc | headroom | 4 | 0.02 to 0.04 | 0.1 |
-| kazrc | loop2 | 8 | 0.01 to 0.01 | 0.1 |
-| kazrc | noise | 4 | 0.01 to 0.01 | 0.1 |
-| kazrc | logic | 1 | 0.01 to 0.01 | 0.0 |
-| kazrc | reset | 1 | 0.00 to 0.00 | 0.0 |
-| kazrc | planted faults, all four (wall time of the check) | 25 | | 28.2 |
+| kazrc | tran | 4 | 7.83 to 8.99 | 33.3 |
+| kazrc | agree | 4 | 3.86 to 4.33 | 16.2 |
+| kazrc | model | 21 | 0.61 to 0.82 | 14.1 |
+| kazrc | cal | 15 | 0.69 to 0.78 | 11.0 |
+| kazrc | dynamics | 4 | 0.67 to 0.79 | 2.9 |
+| kazrc | quant | 4 | 0.62 to 0.70 | 2.6 |
+| kazrc | power | 1 | 2.23 | 2.2 |
+| kazrc | dynamic_range | 1 | 1.79 | 1.8 |
+| kazrc | flow | 1 | 1.48 | 1.5 |
+| kazrc | model_warmup | 1 | 1.44 | 1.4 |
+| kazrc | startup | 4 | 0.10 to 0.17 | 0.6 |
+| kazrc | codes | 4 | 0.07 to 0.10 | 0.3 |
+| kazrc | jitter | 1 | 0.26 | 0.3 |
+| int1 | loop1 | 8 | 0.01 to 0.03 | 0.2 |
+| kazrc | loop1, loop2, headroom, noise, logic, reset | 26 | under 0.02 | 0.3 |
+| kazrc | planted faults, all six (wall time of the check) | | | 4.0 |
 
-No simulation ran for 30 minutes; the longest was the tran run at ss_cold, 20.0 minutes. pytest, the netlists, the
-model's build, the layout and int1's DRC, LVS and extraction make up the rest. The planted
-faults run after the rows, one or two at a time; the model fault reruns all 20 runs of the
-model bench.
+No simulation ran for more than 9 minutes. pytest (2.2 minutes), the netlists, the model's build,
+the layout, `signoff extract` and int1's DRC, LVS and extraction make up the rest. The planted
+faults run after the rows; the slowest, the model's late DAC delay, rebuilds the model and
+reruns the dynamics bench at four corners (3.3 minutes).
 
-The first clean-clone CI with the model, on d0cd526, took 212 CPU minutes (74.5 minutes of
-wall time). Its agreement bench took the sinc2 at ratio 128, 889 cycles a corner, and cost 65
-CPU minutes; at ratio 64, one output over 128 cycles, each corner's transient is 505 cycles
-and the four cost 48.8. The saving did not show in the total, because the same circuits ran
-slower in the second run: the tran bench took 72.1 minutes against 64.6 and the cal bench
-23.3 against 19.0. The model fault reruns all 20 runs of the model bench (about 25 minutes),
-and the block decks take about a minute of each model run, half of it the flash ramp.
-Before the model was added, the CI took 92 CPU minutes (a13afd4); how it came down from 182 is
-in `doc/design_review.rst` (FC4) and `doc/failures.rst`.
+The clean-clone CI of a15b278 took 219 CPU minutes and 79.3 minutes of wall time, with the tran
+runs at 16.9 to 20.0 minutes each. What changed since:
+
+- The DAC fault reran all 20 model runs (about 25 CPU minutes); it is now aimed at
+  sndr_nominal_tt, one run.
+- The flash ramp of the block decks, half of each model run's decks, is twice as steep:
+  17.3 CPU seconds in place of 34.5 at tt.
+- int1 runs as `signoff extract`'s netlist with each transistor's fingers merged (105
+  transistors into 33): 21% off the cal bench and 12% off the power bench on the same runs.
+- The same circuits ran faster on this machine than in that run: a tran run at ss_hot took
+  12.1 minutes alone on one core before the merge (`signoff sim` on 32f08c7), where it took
+  about 18 in a15b278's CI. A run's CPU time depends on what else the machine is doing, so
+  these figures carry that spread.
+
+The model, dynamics, dynamic-range, start-up and logic-on-gates benches added here cost about
+9 CPU minutes of the 98.4, two of their faults included.
 
 ## First integrator layout
 
