@@ -63,7 +63,7 @@ source impedance        50 Ω per side
 Performance
 -----------
 
-Every figure is from the ``signoff run`` of ``.ci/run`` on a clean clone of a15b278
+Every figure is from the ``signoff run`` of ``.ci/run`` on a clean clone of 6ccca69
 (2026-12-21), bench named in the last column. The sources are:
 
 - model: the real-number SystemVerilog model under Verilator, with the block parameters
@@ -81,26 +81,26 @@ worst of the fixed-seed mismatch samples at each corner.
    :header: Row, Limit, tt, ss_cold, ss_hot, ff_hot, Source, Bench
    :widths: 40, 8, 7, 7, 7, 7, 9, 9
 
-   "sndr: −3 dBFS, 1.9 MHz, 5 ps, worst of 5 samples", ≥ 60 dB, 62.90, 63.48, 62.44, 64.11, model, model
-   sndr_stretch, ≥ 64 dB, 62.90, 63.48, 62.44, 64.11, model, model
-   sndr_jitter20_stretch: 20 ps, ≥ 60 dB, 62.57, 63.02, 63.04, 63.21, model, model
-   "conversion: SNDR on transistors, 1024 cycles", ≥ 60 dB, 62.65, 62.04, 61.69, 66.05, schematic, tran
+   "sndr: −3 dBFS, 1.9 MHz, 5 ps, circuit noise, worst of 5 samples", ≥ 60 dB, 63.06, 62.90, 62.06, 62.82, model, model
+   sndr_stretch, ≥ 64 dB, 63.06, 62.90, 62.06, 62.82, model, model
+   sndr_jitter20_stretch: 20 ps, ≥ 60 dB, 62.87, 63.03, 62.10, 62.93, model, model
+   "conversion: SNDR on transistors, 1024 cycles", ≥ 60 dB, 62.40, 63.49, 63.23, 64.89, schematic, tran
    dac_nrz: DAC violations, 0, 0, 0, 0, 0, schematic, tran
-   "agreement: model against transistors, 3 DC inputs", ≤ 1% FS, 0.028, 0.028, 0.042, 0.014, both, agree
+   "agreement: model against transistors, 3 DC inputs", ≤ 1% FS, 0.042, 0.063, 0.028, 0.070, both, agree
    rc_cal: RC error after calibration, ≤ 8%, 2.55, 3.64, 3.93, 4.05, schematic, cal
-   rc_cal_mismatch: worst of 10 samples, ≤ 8%, 3.50, , , , schematic, cal
+   rc_cal_mismatch: worst of 10 samples, ≤ 8%, 3.06, , , , schematic, cal
    cal_cycles, ≤ 128, 68, 68, 68, 68, schematic, cal
    code_frozen: code changes after done, 0, 0, 0, 0, 0, schematic, cal
    cal_monotonic, 1, 1, 1, 1, 1, schematic, codes
-   "noise at 125 C, .noise estimate, µVrms", ≤ 70, 54.3, 50.9, 56.7, 51.8, extracted, noise
-   "pm_int1, worse of codes 0 and 15", ≥ 55°, 71.1, 69.9, 74.3, 64.1, extracted, loop1
-   pm_cmfb1, ≥ 45°, 64.9, 63.7, 67.8, 54.4, extracted, loop1
-   pm_int2, ≥ 55°, 62.7, 60.7, 65.8, 56.9, schematic, loop2
-   pm_cmfb2, ≥ 45°, 68.2, 67.4, 71.7, 57.6, schematic, loop2
-   "startup: settling after the supply ramp, µs", ≤ 2, 0.0, 0.0, 0.0, 0.0, schematic, startup
-   "power, converting, mW", ≤ 8, 6.55, , , , schematic, power
+   "noise at 125 C, .noise estimate, µVrms", ≤ 70, 51.0, 47.6, 54.2, 47.3, extracted, noise
+   "pm_int1, worse of codes 0 and 15", ≥ 55°, 70.0, 68.7, 73.2, 63.1, extracted, loop1
+   pm_cmfb1, ≥ 45°, 64.4, 63.0, 67.4, 53.9, extracted, loop1
+   pm_int2, ≥ 55°, 62.6, 60.6, 65.7, 56.8, schematic, loop2
+   pm_cmfb2, ≥ 45°, 68.2, 67.4, 71.8, 57.6, schematic, loop2
+   "startup: worst settling, three cases, µs", ≤ 2, 0.006, 0.006, 0.006, 0.007, schematic, startup
+   "power, converting, mW", ≤ 8, 6.54, , , , schematic, power
    "jitter_psi: ψ against the impulse sum, %", ≤ 0.1, 1.5e-14, , , , analysis, jitter
-   "jitter_prediction: worst over 50 to 200 ps, dB", ≤ 1.5, 0.91, , , , model, jitter
+   "jitter_prediction: worst over 50 to 200 ps, dB", ≤ 1.5, 1.19, , , , model, jitter
    logic_bench: failures, 0, 0, , , , logic, logic
    logic_reset: unknown outputs after reset, 0, 0, , , , logic, reset
    flow_violations, 0, 0, , , , logic, flow
@@ -111,7 +111,8 @@ The stretch rows gate nothing. "extracted" marks the rows whose block is int1, w
 measured as its extracted layout inside the schematic of the rest; pm_int1 is judged on int1
 alone in ``signoff run signoff/int1.toml`` as well. Project rows
 (op-amp headroom, gain-bandwidth and swing, flash thresholds and bubbles, calibration at the
-hot low-passive crossing, repeat calibration, warm-up) are in the README's results.
+hot low-passive crossing, repeat calibration, warm-up, the model's dynamics and dynamic range,
+the logic on gates) are in the README's results.
 
 Output spectrum
 ---------------
@@ -197,16 +198,17 @@ The extraction also adds 5.9 fF inside each bank unit's MIM, between its switch 
 output, which rc_cal does not read but every extracted simulation carries.
 
 The code is held until the next reset. Calibrated at one end of the temperature range and
-converting at the other on the model, kazrc reads 62.09 dB (−40 to 125 C) and
-65.91 dB (125 to −40 C) at tt (bench model_warmup of the same run).
+converting at the other on the model with the circuit noise, kazrc reads 62.49 dB (−40 to
+125 C) and 64.61 dB (125 to −40 C) at tt (bench model_warmup of the same run).
 
 Power and area
 --------------
 
-The IP draws 6.55 mW from the supply and the references at 1.8 V and 27 C while converting
+The IP draws 6.54 mW from the supply and the references at 1.8 V and 27 C while converting
 (power bench, schematic). The first integrator is drawn by ``layout/int1.tcl``: 136.9 × 339.1 µm
 (46,428 µm²), with its input and DAC resistors in a common-centroid array, its two capacitor
-banks paired about their centre, their switches and op-amp 1. calsar routes in the stock flow
+banks paired about their centre, their switches and op-amp 1, whose input pair, loads and output
+devices are drawn with their centroids on a common centre. calsar routes in the stock flow
 on a 50 × 50 µm die (60 cells). The other blocks are not drawn yet, so the IP's area is not
 known.
 
