@@ -28,6 +28,7 @@ async def open_loop(dut):
     dut.vin_amplitude.value = 0.0
     dut.vin_frequency.value = 0.0
     dut.jitter_dt.value = 0.0
+    dut.noise_unit.value = 0.0
     period_ps = round(job["ts"] * 1e12)
     cocotb.start_soon(Clock(dut.clk, period_ps, unit="ps").start())
     for _ in range(RESET_CYCLES):
