@@ -229,16 +229,20 @@ and pm_int1 on the extraction:
 On the model, the project rows model_warmup_cold_to_hot and model_warmup_hot_to_cold (bench
 model_warmup, in CI) calibrate with the block parameters at −40 C and convert with those at
 125 C, and the reverse, at tt, with the circuit noise: 62.49 dB at code 6 and 64.61 dB at code 5 in the CI run above.
-On transistors, `make warmup` (outside CI, `benches/warmup.py`, at the tt process, schematic with int1
-extracted, run on 2c99947) calibrates at −40 C and converts at 125 C with that code held, and
-the reverse. Both conversions meet 60 dB. The
-calsar search runs as in the product, and a bench-side wrapper (`benches/warmup_hold.sv`)
-holds the other run's code once done rises.
+On transistors, `make warmup` (outside CI, `benches/warmup.py`, at the tt process, schematic
+with int1 as signoff's own extraction, since `benches/outside.toml` takes no merged netlist)
+calibrates at −40 C and converts at 125 C with that code held, and the reverse. The calsar
+search runs as in the product, and a bench-side wrapper (`benches/warmup_hold.sv`) holds the
+other run's code once done rises. Both conversions meet 60 dB. Calibrated cold and run hot it
+reads 61.55 dB, under the 62 dB that the loop's gain, once centred (design review, TR1), is
+expected to give; the RC error column carries Magic's MIM over-count.
 
-| Calibrated at | Code | RC error at calibration | Converted at | SNDR | Peak of v2 | DAC violations |
-|---|---|---|---|---|---|---|
-| −40 C | 7 | 1.13% | 125 C | 61.81 dB | 524 mV | 0 |
-| 125 C | 5 | 0.32% | −40 C | 67.27 dB | 523 mV | 0 |
+| Run | Calibrated at | Code | RC error at calibration | Converted at | SNDR | Peak of v2 | DAC violations |
+|---|---|---|---|---|---|---|---|
+| 4e16a8d | −40 C | 7 | 4.09% | 125 C | 61.55 dB | 515 mV | 0 |
+| 4e16a8d | 125 C | 5 | 3.91% | −40 C | 64.99 dB | 545 mV | 0 |
+| 2c99947 | −40 C | 7 | 1.13% | 125 C | 61.81 dB | 524 mV | 0 |
+| 2c99947 | 125 C | 5 | 0.32% | −40 C | 67.27 dB | 523 mV | 0 |
 
 ### Crossings
 
