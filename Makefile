@@ -132,7 +132,7 @@ check: test signoff
 # The whole IP converting -3 dBFS at 1.9 MHz at tt on transistors: SNDR and spectrum.
 main: setup $(SIM_PREREQS)
 	@echo "make main: the whole IP on transistors at tt, calibration then 1024 cycles of a -3 dBFS, 1.9 MHz sine"
-	@echo "make main: about 15 minutes of one core (13 to 20 for the tran runs in CI), started $$(date +%H:%M)"
+	@echo "make main: 9 to 16 minutes of one core (the tran runs took 8 to 9 in the CI of 6ccca69), started $$(date +%H:%M)"
 	@echo "make main: the run's folder is build/main/spec/tran/tt, and signoff prints the figures when it ends"
 	KAZRC_PLOT=$(CURDIR)/build/spectrum.png signoff sim signoff/kazrc.toml tran --corner tt --out build/main
 	@echo "make main: SNDR is sndr_db above; spectrum in build/spectrum.png"

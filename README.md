@@ -385,7 +385,7 @@ Verilator (5.046 here), xschem, Magic, netgen and KLayout, and the sky130A kit u
     make model    # the real-number model at nominal values converting -3 dBFS for 65536 cycles, in seconds: SNDR and build/model_spectrum.png
 
 `make check` is what `.ci/run` calls. Both install the Python packages of `requirements.txt`
-first (cocotb among them). `make main` takes 13 to 20 CPU minutes and says so before it starts.
+first (cocotb among them). `make main` takes 9 to 16 CPU minutes and says so before it starts.
 On a fresh clone of 73e34d2 with an empty HOME it installed, built, drew int1 and printed
 `sndr_db = 65.30` at tt in 15.5 minutes (15.3 CPU minutes), with its spectrum in
 `build/spectrum.png`.
