@@ -185,6 +185,10 @@ Jitter     Model        Prediction  Deviation
 200 ps     56.63 dB     55.81 dB    0.82 dB
 =========  ===========  ==========  =========
 
+In the clean-clone CI run of 6ccca69 (with the longer bleeds, vnoise 30.49 nV/√Hz) the model
+read 63.37 dB without jitter and 62.58, 60.40, 58.53 and 56.88 dB from 50 to 200 ps against
+a prediction of 62.21, 59.91, 57.64 and 55.68 dB, so jitter_prediction read 1.19 dB at 200 ps.
+
 The model stays above the prediction because the closed form takes the quantization error
 as white with LSB²/12. The model's error has 0.96 of that variance, but after
 (1 − z⁻¹)·NTF its power is 0.78 of the white figure (the variance of v(n) − v(n−1) is 0.0351
