@@ -4,11 +4,10 @@ startup: bias and both integrators from a supply ramp and from the op-amp output
 *  ramp100  the same over 100 us
 *  low      supplies and references at their final values, the operating point taken with
 *           both op-amps' outputs held at 0 V by .ic, then released
-* each at the corner's temperature; at a corner cooler than 125 C, ramp100 and low run again
-* at 125 C with the corner's process, supply and passives. The reset-mode latch of a bleed
-* three quarters of the one in place (four 6/0.25 in series) shows at none of the four
-* corners, only at ss with low passives at 125 C (ss_cold's process at 125 C), and there only
-* from a slow ramp: released from 0 V, the outputs rise through it.
+* each at the corner's own temperature. The reset-mode latch of a bleed three quarters of the
+* one in place (four 6/0.25 in series) shows at none of the four corners, only at ss with low
+* passives at 125 C, and there only from a slow ramp: released from 0 V, the outputs rise
+* through it. That crossing is the project row startup_hot_low_rc.
 * In every case vcm is the quantizer's ladder midpoint (tap 7) with the ladder's own resistors
 * and decoupling, fed from vrefp and vrefn through 10 Ohm as in the whole-IP bench, so a
 * latched op-amp drags it through its CM sense attenuator as it does in the IP. With an ideal
@@ -74,18 +73,11 @@ set num_threads=1
 save vsense#branch v1p v1n v2p v2n vcm tc
 * made before the first run, so that every run's plot reaches them
 let worst = 0
-let tcorner = 0
 let ibias_ua = 0
 let vcm1_mv = 0
 let vcm2_mv = 0
 let case = 0
-while case < 5
-  let run = 1
-  if case > 2
-    if tcorner > 124
-      let run = 0
-    end
-  end
+while case < 3
   if case = 0
     let ramp = 1e-6
     let tend = ramp + 5e-6
@@ -108,102 +100,79 @@ while case < 5
     reset
     tran 2n $&tend
   end
-  if (case = 3) and (run = 1)
-    let ramp = 100e-6
-    let tend = ramp + 5e-6
-    alterparam on = 0
-    alterparam tramp = 100u
-    reset
-    option temp=125
-    tran 20n $&tend uic
+  let tcv = v(tc)
+  let temp_c = tcv[0]
+  let from = tend - 0.5e-6
+  let ib = i(vsense)
+  let ocm1 = (v(v1p)+v(v1n))/2
+  let ocm2 = (v(v2p)+v(v2n))/2
+  meas tran ibf avg ib from=$&from to=$&tend
+  meas tran cm1f avg ocm1 from=$&from to=$&tend
+  meas tran cm2f avg ocm2 from=$&from to=$&tend
+  meas tran vcmf avg v(vcm) from=$&from to=$&tend
+  * Settling is the last time point at which any of the three is outside its window, so no
+  * measure can fail on a case that never leaves or never enters it: a case still outside
+  * at the end reads the whole run after the ramp.
+  let e1 = abs(ib-ibf)/(0.02*abs(ibf)+1e-12)
+  let e2 = abs(ocm1-cm1f)/0.02
+  let e3 = abs(ocm2-cm2f)/0.02
+  let out = (e1 gt 1) or (e2 gt 1) or (e3 gt 1)
+  let tset = vecmax(time*out)
+  let settle = (tset - ramp)/1e-6
+  if settle < 0
+    let settle = 0
   end
-  if (case = 4) and (run = 1)
-    let ramp = 0
-    let tend = 4e-6
-    alterparam on = 1
-    alterparam tramp = 1n
-    reset
-    option temp=125
-    tran 2n $&tend
-  end
-  if run = 1
-    let tcv = v(tc)
-    let temp_c = tcv[0]
-    if case = 0
-      let tcorner = temp_c
-    end
-    let from = tend - 0.5e-6
-    let ib = i(vsense)
-    let ocm1 = (v(v1p)+v(v1n))/2
-    let ocm2 = (v(v2p)+v(v2n))/2
-    meas tran ibf avg ib from=$&from to=$&tend
-    meas tran cm1f avg ocm1 from=$&from to=$&tend
-    meas tran cm2f avg ocm2 from=$&from to=$&tend
-    meas tran vcmf avg v(vcm) from=$&from to=$&tend
-    * Settling is the last time point at which any of the three is outside its window, so no
-    * measure can fail on a case that never leaves or never enters it: a case still outside
-    * at the end reads the whole run after the ramp.
-    let e1 = abs(ib-ibf)/(0.02*abs(ibf)+1e-12)
-    let e2 = abs(ocm1-cm1f)/0.02
-    let e3 = abs(ocm2-cm2f)/0.02
-    let out = (e1 gt 1) or (e2 gt 1) or (e3 gt 1)
-    let tset = vecmax(time*out)
-    let settle = (tset - ramp)/1e-6
-    if settle < 0
-      let settle = 0
-    end
 
-    * A dead bias or a railed or latched common mode settles at once, so the final values
-    * are held to their design values before the settling time counts. The constant-gm
-    * current follows 1/R^2 and spans about 56 to 81 uA over these cases.
-    if (ibf < 25e-6) or (ibf > 100e-6)
-      echo "startup: bias current outside half to twice its 50 uA design value, failing"
+  * A dead bias or a railed or latched common mode settles at once, so the final values
+  * are held to their design values before the settling time counts. The constant-gm
+  * current follows 1/R^2 and spans about 56 to 81 uA over these cases.
+  if (ibf < 25e-6) or (ibf > 100e-6)
+    echo "startup: bias current outside half to twice its 50 uA design value, failing"
+    let settle = 1000
+  end
+  if abs(cm1f - 0.9) > 0.05
+    echo "startup: first op-amp output common mode off 0.9 V, failing"
+    let settle = 1000
+  end
+  if abs(cm2f - 0.9) > 0.05
+    echo "startup: second op-amp output common mode off 0.9 V, failing"
+    let settle = 1000
+  end
+  if ramp = 0
+    * the held-low case means nothing unless the outputs did start low
+    let cm1_start_mv = ocm1[0]*1e3
+    let cm2_start_mv = ocm2[0]*1e3
+    let vcmv = v(vcm)
+    let vcm_start_mv = vcmv[0]*1e3
+    echo "cm1_start_mv = $&cm1_start_mv"
+    echo "cm2_start_mv = $&cm2_start_mv"
+    echo "vcm_start_mv = $&vcm_start_mv"
+    if (ocm1[0] > 0.05) or (ocm2[0] > 0.05)
+      echo "startup: the held-low case's outputs did not start low, failing"
       let settle = 1000
     end
-    if abs(cm1f - 0.9) > 0.05
-      echo "startup: first op-amp output common mode off 0.9 V, failing"
-      let settle = 1000
-    end
-    if abs(cm2f - 0.9) > 0.05
-      echo "startup: second op-amp output common mode off 0.9 V, failing"
-      let settle = 1000
-    end
-    if ramp = 0
-      * the held-low case means nothing unless the outputs did start low
-      let cm1_start_mv = ocm1[0]*1e3
-      let cm2_start_mv = ocm2[0]*1e3
-      let vcmv = v(vcm)
-      let vcm_start_mv = vcmv[0]*1e3
-      echo "cm1_start_mv = $&cm1_start_mv"
-      echo "cm2_start_mv = $&cm2_start_mv"
-      echo "vcm_start_mv = $&vcm_start_mv"
-      if (ocm1[0] > 0.05) or (ocm2[0] > 0.05)
-        echo "startup: the held-low case's outputs did not start low, failing"
-        let settle = 1000
-      end
-    end
-    if settle > worst
-      let worst = settle
-    end
-    let case_ibias_ua = ibf*1e6
-    let case_vcm1_mv = cm1f*1e3
-    let case_vcm2_mv = cm2f*1e3
-    let case_vcm_mv = vcmf*1e3
-    let ramp_us = ramp*1e6
-    echo "case = $&case"
-    echo "temp_c = $&temp_c"
-    echo "ramp_us = $&ramp_us"
-    echo "case_settle_us = $&settle"
-    echo "case_ibias_ua = $&case_ibias_ua"
-    echo "case_vcm1_mv = $&case_vcm1_mv"
-    echo "case_vcm2_mv = $&case_vcm2_mv"
-    echo "case_vcm_mv = $&case_vcm_mv"
-    if case = 1
-      * the corner's own settled values, from the slow ramp at its temperature
-      let ibias_ua = case_ibias_ua
-      let vcm1_mv = case_vcm1_mv
-      let vcm2_mv = case_vcm2_mv
-    end
+  end
+  if settle > worst
+    let worst = settle
+  end
+  let case_ibias_ua = ibf*1e6
+  let case_vcm1_mv = cm1f*1e3
+  let case_vcm2_mv = cm2f*1e3
+  let case_vcm_mv = vcmf*1e3
+  let ramp_us = ramp*1e6
+  echo "case = $&case"
+  echo "temp_c = $&temp_c"
+  echo "ramp_us = $&ramp_us"
+  echo "case_settle_us = $&settle"
+  echo "case_ibias_ua = $&case_ibias_ua"
+  echo "case_vcm1_mv = $&case_vcm1_mv"
+  echo "case_vcm2_mv = $&case_vcm2_mv"
+  echo "case_vcm_mv = $&case_vcm_mv"
+  if case = 1
+    * the corner's settled values, from the slow ramp
+    let ibias_ua = case_ibias_ua
+    let vcm1_mv = case_vcm1_mv
+    let vcm2_mv = case_vcm2_mv
   end
   let case = case + 1
 end

@@ -289,14 +289,18 @@ says so and the part stands in ``signoff/pending``.
        together, ideal vcm. With the first, weaker bleed (L 1 µm) put back it passed at ss,
        125 C, low R and C (settle 0 µs, 81.4 µA, CMs 901 mV).
      - vcm in every case is the quantizer's ladder midpoint with its own resistors and
-       decoupling; a case releases both op-amp outputs from 0 V held by .ic; at corners cooler
-       than 125 C the 100 µs ramp and that case run again at 125 C. A case that never enters
-       its windows reads the run's length, and the absolute windows give 1000 µs. Behind the
-       ladder the weak bleed's op-amps latch in the 100 µs ramp at ss_cold's process at 125 C
-       (CMs 224 and 402 mV, vcm 855 mV); released from 0 V they recover in 6 ns.
-     - startup at every corner; ``tests/faults/opamp_bleed_weak.patch`` (schematic and drawn
-       int1) fails it at ss_cold, and ``tests/faults/bias_startup_missing.patch`` still fails
-       it at all four (``signoff sim`` on 80b9083).
+       decoupling; a case releases both op-amp outputs from 0 V held by .ic. Each corner runs
+       at its own temperature, and the crossing (ss_cold's process, supply and passives at
+       125 C) is the project row startup_hot_low_rc. A case that never enters its windows
+       reads the run's length, and the absolute windows give 1000 µs. Behind the ladder the
+       first weak bleed's op-amps latched in the 100 µs ramp at that crossing (CMs 224 and
+       402 mV, vcm 855 mV); released from 0 V they recovered in 6 ns.
+     - startup at every corner and startup_hot_low_rc (``signoff sim`` on the state after
+       4e16a8d: 0.0033 to 0.0074 µs, and 0.0063 µs at the crossing);
+       ``tests/faults/opamp_bleed_weak.patch`` (the bleeds at a quarter of their W/L, in the
+       schematic and the drawn int1) fails startup at tt, ss_hot and ff_hot and
+       startup_hot_low_rc; ``tests/faults/bias_startup_missing.patch`` still fails startup at
+       all four (on 80b9083).
    * - TR5
      - major
      - ``make main`` failed on a fresh clone: it did not build ``build/layout/int1.gds``,
@@ -363,8 +367,8 @@ says so and the part stands in ``signoff/pending``.
      - headroom at every corner; ``crossing_tail_headroom`` in ``signoff/pending``;
        ``tests/test_rcmeas.py`` for the schematic readout; noise, startup, cal and loop2
        (``signoff sim`` at 3d75e6d, int1 extracted) and ``signoff run signoff/int1.toml``;
-       ``tests/faults/opamp_bleed_weak.patch`` (four 2/0.25 in series) fails startup at every
-       corner; the model bench at tt and ss_hot (``signoff sim`` at 3ea84b6) for the delays,
+       ``tests/faults/opamp_bleed_weak.patch`` (four 2/0.25 in series) fails startup at tt,
+       ss_hot and ff_hot; the model bench at tt and ss_hot (``signoff sim`` at 3ea84b6) for the delays,
        with ``tests/test_blocks.py`` and ``tests/test_model.py``.
    * - TR10
      - moderate
