@@ -97,7 +97,7 @@ worst of the fixed-seed mismatch samples at each corner.
    pm_cmfb1, ≥ 45°, 64.4, 63.0, 67.4, 53.9, extracted, loop1
    pm_int2, ≥ 55°, 62.6, 60.6, 65.7, 56.8, schematic, loop2
    pm_cmfb2, ≥ 45°, 68.2, 67.4, 71.8, 57.6, schematic, loop2
-   "startup: worst settling, three cases, µs (``signoff sim`` after 4e16a8d)", ≤ 2, 0.006, 0.003, 0.006, 0.007, schematic, startup
+   "startup: worst settling, three cases, µs (``signoff sim`` on fd9ab6d)", ≤ 2, 0.006, 0.003, 0.006, 0.007, schematic, startup
    "power, converting, mW", ≤ 8, 6.54, , , , schematic, power
    "jitter_psi: ψ against the impulse sum, %", ≤ 0.1, 1.5e-14, , , , analysis, jitter
    "jitter_prediction: worst over 50 to 200 ps, dB", ≤ 1.5, 1.19, , , , model, jitter

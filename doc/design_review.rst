@@ -295,8 +295,8 @@ says so and the part stands in ``signoff/pending``.
        reads the run's length, and the absolute windows give 1000 µs. Behind the ladder the
        first weak bleed's op-amps latched in the 100 µs ramp at that crossing (CMs 224 and
        402 mV, vcm 855 mV); released from 0 V they recovered in 6 ns.
-     - startup at every corner and startup_hot_low_rc (``signoff sim`` on the state after
-       4e16a8d: 0.0033 to 0.0074 µs, and 0.0063 µs at the crossing);
+     - startup at every corner and startup_hot_low_rc (``signoff sim`` on fd9ab6d: 0.0033 to
+       0.0074 µs, and 0.0063 µs at the crossing);
        ``tests/faults/opamp_bleed_weak.patch`` (the bleeds at a quarter of their W/L, in the
        schematic and the drawn int1) fails startup at tt, ss_hot and ff_hot and
        startup_hot_low_rc; ``tests/faults/bias_startup_missing.patch`` still fails startup at

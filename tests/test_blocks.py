@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -341,3 +343,37 @@ def test_incomplete_parameters_raise(key, value):
         values[key] = value
     with pytest.raises(ValueError):
         blocks.check(values)
+
+
+# NOISE BLOCK DECK
+
+def circuit(path):
+    """Element lines of a deck, lower case, without comments, title, includes, parameters of the
+    supply or the control block, continuation lines joined."""
+    lines, control = [], False
+    for number, line in enumerate(Path(path).read_text().splitlines()):
+        text = line.strip().lower()
+        if number == 0 or not text or text.startswith("*"):
+            continue
+        if text == ".control":
+            control = True
+        if control:
+            if text == ".endc":
+                control = False
+            continue
+        if text.startswith((".lib", ".include", ".param vdd", ".end")):
+            continue
+        if text.startswith("+"):
+            lines[-1] += " " + text[1:].strip()
+        else:
+            lines.append(" ".join(text.split()))
+    return lines
+
+
+def test_noise_block_deck_holds_the_noise_bench_circuit():
+    """The model's noise comes from a copy of the noise bench's circuit, which benches cannot
+    share; the two must not drift apart."""
+    root = Path(blocks.__file__).resolve().parents[1]
+    bench = circuit(root / "benches" / "noise.sp")
+    copy = circuit(root / "benches" / "blocks" / "noise.sp")
+    assert bench and bench == copy

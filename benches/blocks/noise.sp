@@ -6,7 +6,7 @@ kazrc block parameters: input-referred noise of the first integrator and the DAC
 
 * SUPPLY AND REFERENCES
 * Ideal references, as the noise bench has them: their own noise is the reference's, not int1's.
-vsup vdd 0 {vdd}
+vdd vdd 0 {vdd}
 vrefp vrefp 0 1.15
 vrefn vrefn 0 0.65
 vcm vcm 0 0.9

@@ -129,8 +129,8 @@ deck at the same corner.
 | opamp_swing: op-amp 2 output stage at 0.4 V per side (project row) | ≥ 0 V | 0.236 | 0.204 | 0.075 | 0.182 | headroom |
 | opamp_gain: loaded DC gain, worse op-amp (stretch row) | ≥ 50 dB | 48.4 | 48.7 | 47.9 | 45.7 | headroom |
 | quant_bubbles, quant_thresholds (project rows) | 0, ≤ 35.7 mV | 0, 18.8 mV | 0, 15.5 mV | 0, 19.6 mV | 0, 21.9 mV | quant |
-| startup: worst settling of a 1 µs and a 100 µs ramp and a release from outputs held low, vcm from the ladder (`signoff sim` after 4e16a8d, each corner at its own temperature) | ≤ 2 µs | 0.006 | 0.003 | 0.006 | 0.007 | startup |
-| startup_hot_low_rc: as startup at ss, 1.71 V, 125 C, low R and C (project row; `signoff sim` after 4e16a8d, not this CI run) | ≤ 2 µs |  | 0.006 |  |  | startup |
+| startup: worst settling of a 1 µs and a 100 µs ramp and a release from outputs held low, vcm from the ladder (`signoff sim` on fd9ab6d, each corner at its own temperature) | ≤ 2 µs | 0.006 | 0.003 | 0.006 | 0.007 | startup |
+| startup_hot_low_rc: as startup at ss, 1.71 V, 125 C, low R and C (project row; `signoff sim` on fd9ab6d, not this CI run) | ≤ 2 µs |  | 0.006 |  |  | startup |
 | power, converting | ≤ 8 mW | 6.54 mW |  |  |  | power |
 | jitter_psi: ψ eigen against impulse sum | ≤ 0.1% | 2e-14 % |  |  |  | jitter (analysis) |
 | logic_bench: failures of the self-checking bench, run before done and each trial's arm and read included | 0 | 0 |  |  |  | logic |
