@@ -443,3 +443,40 @@ shorted a DAC unit in the layout alone could no longer reach the model: ``make l
 before the block decks. The fault now leaves the unit out of the schematic and the layout
 alike, a slip that LVS cannot see and only the model's SNDR can (57.26 dB at tt), and the LVS
 fault of int1's own configuration rebuilds only the GDS.
+
+Start-up bench blind to a latched op-amp
+----------------------------------------
+
+The start-up bench ramped every supply together from zero with an ideal vcm, so it followed
+one trajectory. With the first, weaker reset-mode bleed put back, it passed at ss, 125 C,
+low R and C, while the same circuit latched with both outputs low from its operating point.
+Behind the ladder's own resistors and decoupling, the latched op-amps drag vcm through their
+CM sense, and the slow ramp then finds the latch. Every case now takes vcm from the ladder,
+a case releases both outputs from 0 V held by ``.ic``, and the crossing is the project row
+startup_hot_low_rc.
+
+Op-amp tail headroom at the hot low-passive crossing
+----------------------------------------------------
+
+The tail MT (0.071 V) and ME0 (0.097 V) miss the 0.1 V saturation margin at ss, 125 C, low
+R and C, where the constant-gm bias gives 81 µA. Doubling the width of every NMOS mirror
+device met it (0.121 V) but put M6's drain on op-amp 2's outputs twice over, and pm_int2 at
+ff_hot, code 15, fell to 54.8° against 55°. Shortening M6 instead broke its match to MB0 and
+took pm_int2 to 53.1°. Neither was kept; the miss stands in ``signoff/pending``
+(``doc/crossings.rst``).
+
+One long bleed device instead of a short chain
+----------------------------------------------
+
+Lengthening the bleeds at the same W/L, one 8/1 device in place of 2/0.25, would have carried
+about four times the current, because the nfet's threshold at 0.25 µm is much higher than at
+1 µm. Each bleed is four 8/0.25 devices in series, which keeps the short device's threshold
+and W/L at 16 times its gate area.
+
+Dynamics bench overdriving op-amp 2
+-----------------------------------
+
+With the tone starting at the integrators' release, v2 rose to 1.25 V differential before the
+first DAC edge, and op-amp 2 left its swing (v2n at 0.28 V at tt), which the model cannot
+follow. The deck now holds the input at −FS through the release cycle, which cancels the
+all-low DAC, and starts the tone at the first decision.
