@@ -307,7 +307,8 @@ says so and the part stands in ``signoff/pending``.
        which the configuration simulates int1 from.
      - main, signoff, warmup and crossings take one list of prerequisites, ``SIM_PREREQS``
        (all and layout); main adds setup.
-     - ``make main`` on a fresh clone, recorded in the README.
+     - ``make main`` on fresh clones of 73e34d2 and 44a2a08 with an empty HOME, recorded in
+       the README (62.40 dB on 44a2a08).
    * - TR6
      - major
      - No bench checked that the flash and DAC clocks stay off until done: with run held high

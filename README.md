@@ -387,9 +387,10 @@ Verilator (5.046 here), xschem, Magic, netgen and KLayout, and the sky130A kit u
 
 `make check` is what `.ci/run` calls. Both install the Python packages of `requirements.txt`
 first (cocotb among them). `make main` takes 9 to 16 CPU minutes and says so before it starts.
-On a fresh clone of 73e34d2 with an empty HOME it installed, built, drew int1 and printed
-`sndr_db = 65.30` at tt in 15.5 minutes (15.3 CPU minutes), with its spectrum in
-`build/spectrum.png`.
+On a fresh clone of 44a2a08 with an empty HOME it installed, built, drew and extracted int1
+and printed `sndr_db = 62.40` at tt (the CI's figure) in 8.4 minutes, with its spectrum in
+`build/spectrum.png`; on 73e34d2, before the merged netlist, it printed 65.30 dB in 15.5
+minutes.
 Outside CI, `make warmup`, `make crossings` and `make tolerance` run the warm-up, crossing and
 simulator-setting comparisons above, `make logic-test` and `make flow` run calsar's benches and
 flow into `build/`, and `make layout` draws int1 into `build/layout/`. The flow needs
