@@ -217,6 +217,9 @@ known.
 Integration notes
 -----------------
 
+- ``spice/kazrc.spice`` loads calsar from ``$ROOT/build/calsar.vvp``, which ``make logic``
+  builds; ngspice does not expand ``$ROOT``, so a deck that includes the netlist replaces it
+  with the project's folder first.
 - The 5 pF on each reference takes the DAC's switching charge. The benches drive each
   reference through 10 Ω from an ideal source; a reference with more output impedance has
   not been simulated.

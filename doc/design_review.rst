@@ -7,7 +7,7 @@ cases R1 to R3. The first cut was then read as built (FC1 to FC9), and the loop
 change that followed (a resonator, and a new out-of-band gain) was reviewed by a
 reader who had only the specification and the changed plan (LC1 to LC5). The IP with
 its corners closed, int1 drawn, the model and the logic was read again as built, with a
-clean clone's CI (TR1 to TR10). This
+clean clone's CI (TR1 to TR10); TR11 was found after it. This
 table keeps each finding with the case that fails, the fix, and the test or run in
 this project that covers it. Where the covering part is not built yet, the finding
 says so and the part stands in ``signoff/pending``.
@@ -385,3 +385,9 @@ says so and the part stands in ``signoff/pending``.
        −60 dBFS. The dead-zone and 100 dB claims are gone.
      - dynamic_range (``signoff sim`` at 3ea84b6); ``tests/test_dynamic_range.py``;
        ``doc/model_level.png``.
+   * - TR11
+     - minor
+     - A deck including ``spice/kazrc.spice`` keeps ``$ROOT`` unexpanded; d_cosim cannot open
+       calsar and the IP never converts.
+     - The datasheet's integration notes say how to point it at the built file.
+     - None: a change to documents alone.
