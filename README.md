@@ -272,38 +272,38 @@ calibration code from 6 to 5.
 
 ### Run time
 
-The `.ci/run` of that clean clone took 29.1 minutes of wall time and 98.4 CPU minutes (user and
-system time of every process it started, from `/usr/bin/time -v`, with an empty HOME) on this
-8-core machine, with signoff running four one-thread simulations at a time. `SIGNOFF_JOBS` in
-the Makefile follows `nproc` up to four, so a two-core machine runs two at a time and each run
-keeps a core to itself; the CI was not run on two cores. The planted faults, six of kazrc and
-one of int1, took 4.0 minutes of its wall time. Minutes of each run, from its deck's or
-command's file time to its log's; each runs on one thread, so with no more runs than cores that
-is about its CPU time:
+The `.ci/run` of a clean clone of 881dce5 on 2026-12-22 took 30.4 minutes of wall time and
+104.4 CPU minutes (user and system time of every process it waited for, from bash's `time`,
+with an empty HOME) on this 8-core machine, with signoff running four one-thread simulations at
+a time. `SIGNOFF_JOBS` in the Makefile follows `nproc` up to four, so a two-core machine runs
+two at a time and each run keeps a core to itself; the CI was not run on two cores. The planted
+faults, six of kazrc (216 s) and one of int1 (3 s), took 3.7 minutes of its wall time. Minutes
+of each run of that CI, from its deck's or command's file time to its log's; each runs on one
+thread, so with no more runs than cores that is about its CPU time:
 
 | Configuration | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|---|
-| kazrc | tran | 4 | 7.83 to 8.99 | 33.3 |
-| kazrc | agree | 4 | 3.86 to 4.33 | 16.2 |
-| kazrc | model | 21 | 0.61 to 0.82 | 14.1 |
-| kazrc | cal | 15 | 0.69 to 0.78 | 11.0 |
-| kazrc | dynamics | 4 | 0.67 to 0.79 | 2.9 |
-| kazrc | quant | 4 | 0.62 to 0.70 | 2.6 |
-| kazrc | power | 1 | 2.23 | 2.2 |
-| kazrc | dynamic_range | 1 | 1.79 | 1.8 |
-| kazrc | flow | 1 | 1.48 | 1.5 |
-| kazrc | model_warmup | 1 | 1.44 | 1.4 |
-| kazrc | startup | 4 | 0.10 to 0.17 | 0.6 |
-| kazrc | codes | 4 | 0.07 to 0.10 | 0.3 |
-| kazrc | jitter | 1 | 0.26 | 0.3 |
-| int1 | loop1 | 8 | 0.01 to 0.03 | 0.2 |
+| kazrc | tran | 4 | 9.24 to 10.70 | 40.4 |
+| kazrc | agree | 4 | 3.66 to 4.12 | 15.6 |
+| kazrc | model | 21 | 0.64 to 0.90 | 14.9 |
+| kazrc | cal | 15 | 0.70 to 0.83 | 11.4 |
+| kazrc | dynamics | 4 | 0.62 to 0.68 | 2.6 |
+| kazrc | power | 1 | 2.49 | 2.5 |
+| kazrc | quant | 4 | 0.57 to 0.63 | 2.4 |
+| kazrc | dynamic_range | 1 | 1.56 | 1.6 |
+| kazrc | flow | 1 | 1.47 | 1.5 |
+| kazrc | model_warmup | 1 | 1.28 | 1.3 |
+| kazrc | startup | 5 | 0.10 to 0.12 | 0.6 |
+| kazrc | codes | 4 | 0.06 to 0.09 | 0.3 |
+| kazrc | jitter | 1 | 0.24 | 0.2 |
+| int1 | loop1 | 8 | 0.01 to 0.04 | 0.2 |
 | kazrc | loop1, loop2, headroom, noise, logic, reset | 26 | under 0.02 | 0.3 |
-| kazrc | planted faults, all six (wall time of the check) | | | 4.0 |
+| kazrc | planted faults, all six (wall time of the check) | | | 3.6 |
 
-No simulation ran for more than 9 minutes. pytest (2.2 minutes), the netlists, the model's build,
+No simulation ran for more than 10.7 minutes. pytest (1.8 minutes), the netlists, the model's build,
 the layout, `signoff extract` and int1's DRC, LVS and extraction make up the rest. The planted
 faults run after the rows; the slowest, the model's late DAC delay, rebuilds the model and
-reruns the dynamics bench at four corners (3.3 minutes).
+reruns the dynamics bench at four corners (3.2 minutes).
 
 The clean-clone CI of a15b278 took 219 CPU minutes and 79.3 minutes of wall time, with the tran
 runs at 16.9 to 20.0 minutes each. What changed since:
@@ -320,7 +320,7 @@ runs at 16.9 to 20.0 minutes each. What changed since:
   these figures carry that spread.
 
 The model, dynamics, dynamic-range, start-up and logic-on-gates benches added here cost about
-9 CPU minutes of the 98.4, two of their faults included.
+9 CPU minutes of the 98.4 of 6ccca69's CI, two of their faults included.
 
 ## First integrator layout
 
